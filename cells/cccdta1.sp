@@ -1,0 +1,76 @@
+* First integrator
+
+.subckt cccdta1 vdd vss p n z ref od fp fn op ib is vbp vcc vcp vcn
+
+* ports
+XQp cp vbp p vss npn13G2 Nx=8                     ; 8 uA, same density as the vcmi replica
+XQn cn vbp n vss npn13G2 Nx=8
+
+* port sinks
+XMsr is is vss vss sg13_hv_nmos w=2u l=4u          ; 2 uA from the bias
+XMsp p is vss vss sg13_hv_nmos w=8u l=4u           ; x4, long for low noise into the port
+XMsn n is vss vss sg13_hv_nmos w=8u l=4u
+
+* port collector cascodes
+XMkp gp vcc cp vss sg13_hv_nmos w=16u l=1u         ; low density puts the collector above vbp
+XMkn gn vcc cn vss sg13_hv_nmos w=16u l=1u
+
+* port collector loads
+XPp1 sp gp vdd vdd sg13_hv_pmos w=8u l=1u
+XPp2 gp vcp sp vdd sg13_hv_pmos w=8u l=1u
+XPn1 sn gn vdd vdd sg13_hv_pmos w=8u l=1u
+XPn2 gn vcp sn vdd sg13_hv_pmos w=8u l=1u
+
+* differencer, n side sourced into z
+XPz1 szp gn vdd vdd sg13_hv_pmos w=8u l=1u
+XPz2 z vcp szp vdd sg13_hv_pmos w=8u l=1u
+
+* differencer, p side turned and sunk from z
+XPt1 stp gp vdd vdd sg13_hv_pmos w=8u l=1u
+XPt2 dt vcp stp vdd sg13_hv_pmos w=8u l=1u
+XNt1 stn dt vss vss sg13_hv_nmos w=4u l=1u
+XNt2 dt vcn stn vss sg13_hv_nmos w=4u l=1u
+XNz1 szn dt vss vss sg13_hv_nmos w=4u l=1u
+XNz2 z vcn szn vss sg13_hv_nmos w=4u l=1u
+
+* OTA pair, z against ref
+XQa ca z ib vss npn13G2 Nx=2
+XQb cb ref ib vss npn13G2 Nx=2
+
+* pair collector cascodes
+XMka ga vcc ca vss sg13_hv_nmos w=24u l=1u
+XMkb gb vcc cb vss sg13_hv_nmos w=24u l=1u
+
+* pair loads, 12 uA a side at code 4
+XPa1 sa ga vdd vdd sg13_hv_pmos w=12u l=1u
+XPa2 ga vcp sa vdd sg13_hv_pmos w=12u l=1u
+XPb1 sb gb vdd vdd sg13_hv_pmos w=12u l=1u
+XPb2 gb vcp sb vdd sg13_hv_pmos w=12u l=1u
+
+* damping copy, 0.5 push-pull into od
+XPdb1 sdb gb vdd vdd sg13_hv_pmos w=6u l=1u
+XPdb2 od vcp sdb vdd sg13_hv_pmos w=6u l=1u
+XPda1 sda ga vdd vdd sg13_hv_pmos w=6u l=1u
+XPda2 dd vcp sda vdd sg13_hv_pmos w=6u l=1u
+XNdd1 sdd dd vss vss sg13_hv_nmos w=6u l=1u
+XNdd2 dd vcn sdd vss sg13_hv_nmos w=6u l=1u
+XNdo1 sdo dd vss vss sg13_hv_nmos w=6u l=1u
+XNdo2 od vcn sdo vss sg13_hv_nmos w=6u l=1u
+
+* feed copies, 0.4 single-ended into the cccdta2 ports
+XPfa1 sfa ga vdd vdd sg13_hv_pmos w=4.8u l=1u
+XPfa2 fp vcp sfa vdd sg13_hv_pmos w=4.8u l=1u
+XPfb1 sfb gb vdd vdd sg13_hv_pmos w=4.8u l=1u
+XPfb2 fn vcp sfb vdd sg13_hv_pmos w=4.8u l=1u
+
+* output copy, 1.0 push-pull into op
+XPoa1 soa ga vdd vdd sg13_hv_pmos w=12u l=1u
+XPoa2 op vcp soa vdd sg13_hv_pmos w=12u l=1u
+XPob1 sob gb vdd vdd sg13_hv_pmos w=12u l=1u
+XPob2 do vcp sob vdd sg13_hv_pmos w=12u l=1u
+XNod do do sod vss sg13_hv_nmos w=12u l=1u
+XRod sod vss vss rppd w=0.5u l=36u b=0           ; 20 kOhm cuts this mirror's noise at the output
+XNoo op do soo vss sg13_hv_nmos w=12u l=1u
+XRoo soo vss vss rppd w=0.5u l=36u b=0
+
+.ends cccdta1

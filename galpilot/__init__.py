@@ -1,0 +1,3 @@
+"""galpilot product code"""
+
+from galpilot.estimate import estimate

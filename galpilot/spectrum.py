@@ -1,0 +1,130 @@
+"""Harmonic amplitudes and THD of a sampled tone"""
+
+import numpy as np
+
+SAMPLES_PER_PERIOD = 256
+HARMONIC_COUNT = 10
+# A fundamental this far under the window RMS means the tone is not at the
+# given frequency, and its THD would only be rounding error
+MIN_FUNDAMENTAL_FRACTION = 1e-6
+# Allow for rounding when the record is exactly the requested cycles long
+LENGTH_TOLERANCE = 1e-9
+# Linear interpolation reads harmonic k low by about (pi k / n)^2 / 3 of
+# itself at n source samples a period, which would flatter the THD
+MIN_SOURCE_SAMPLES_PER_PERIOD = 200
+# Numbers under this fraction of the largest sample are rounding error
+ROUNDING_FRACTION = 1e-12
+
+
+def check_inputs(time, value, frequency, cycles):
+    """Return time, value, frequency and cycles as checked numbers."""
+    if time is None or value is None or frequency is None or cycles is None:
+        raise ValueError("time, value, frequency and cycles are all required")
+    try:
+        frequency = float(frequency)
+        cycles_number = float(cycles)
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"inputs must be numbers: {error}") from None
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(
+            f"frequency must be positive and finite, got {frequency}")
+    if not np.isfinite(cycles_number) or cycles_number <= 0:
+        raise ValueError(f"cycles must be positive, got {cycles}")
+    if cycles_number != np.floor(cycles_number):
+        raise ValueError(f"cycles must be a whole number, got {cycles}")
+    if time.ndim != 1 or value.ndim != 1:
+        raise ValueError("time and value must be one-dimensional")
+    if time.size == 0 or value.size == 0:
+        raise ValueError("time and value must not be empty")
+    if time.size != value.size:
+        raise ValueError(
+            f"time has {time.size} samples but value has {value.size}")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise ValueError("time and value must not hold NaN or inf")
+    if time.size > 1 and not np.all(np.diff(time) > 0):
+        raise ValueError("time must be strictly increasing")
+    return time, value, frequency, int(cycles_number)
+
+
+def resample(time, value, frequency, cycles):
+    """Return the last cycles periods of a record on a uniform grid, and
+    cycles as a whole number.
+
+    The grid holds SAMPLES_PER_PERIOD points a period and leaves out the
+    end point, so that the window is whole periods for the DFT.
+    """
+    time, value, frequency, cycles = check_inputs(
+        time, value, frequency, cycles)
+
+    # Place the window at the end of the record
+    length = cycles / frequency
+    start = time[-1] - length
+    if start < time[0] - LENGTH_TOLERANCE * length:
+        raise ValueError(
+            f"record too short: {time[-1] - time[0]:.4g} s long, "
+            f"{cycles} cycles of {frequency:.6g} Hz need {length:.4g} s")
+
+    # Check the source density over the window
+    period = 1 / frequency
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    widest = np.max(np.diff(time[first:])) if time.size > 1 else length
+    if widest > period / MIN_SOURCE_SAMPLES_PER_PERIOD * (1 + 1e-6):
+        raise ValueError(
+            f"record too coarse: a time step of {widest:.4g} s in the "
+            f"window, at most period/{MIN_SOURCE_SAMPLES_PER_PERIOD} = "
+            f"{period / MIN_SOURCE_SAMPLES_PER_PERIOD:.4g} s allowed")
+
+    # Interpolate linearly
+    points = cycles * SAMPLES_PER_PERIOD
+    grid = start + np.arange(points) * (length / points)
+    return np.interp(grid, time, value), cycles
+
+
+def bin_amplitudes(samples, cycles, count):
+    """Return the peak amplitudes at bins cycles, 2 cycles, ... of samples."""
+    spectrum = np.fft.rfft(samples - np.mean(samples))
+    bins = cycles * np.arange(1, count + 1)
+    return 2 * np.abs(spectrum[bins]) / samples.size
+
+
+def check_count(count):
+    """Raise unless count is a whole number of harmonics under Nyquist."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)):
+        raise ValueError(f"count must be a whole number, got {count!r}")
+    if not 1 <= count < SAMPLES_PER_PERIOD // 2:
+        raise ValueError(
+            f"count must be from 1 to {SAMPLES_PER_PERIOD // 2 - 1}, "
+            f"got {count}")
+
+
+def harmonics(time, value, frequency, cycles, count=HARMONIC_COUNT):
+    """Return the peak amplitudes of harmonics 1 to count of a tone.
+
+    Only the last cycles periods of frequency in the record are used, and
+    the mean of that window is removed.
+    """
+    check_count(count)
+    samples, cycles = resample(time, value, frequency, cycles)
+    return bin_amplitudes(samples, cycles, count)
+
+
+def thd_db(time, value, frequency, cycles):
+    """Return the THD of harmonics 2 to 10 in dB of the fundamental."""
+    samples, cycles = resample(time, value, frequency, cycles)
+    amplitudes = bin_amplitudes(samples, cycles, HARMONIC_COUNT)
+    fundamental = amplitudes[0]
+
+    # Reject a fundamental that is only rounding error
+    spread = np.std(samples)
+    level = np.max(np.abs(samples))
+    if (fundamental <= ROUNDING_FRACTION * level
+            or fundamental < MIN_FUNDAMENTAL_FRACTION * spread):
+        raise ValueError(
+            f"no fundamental at {float(frequency):.6g} Hz: amplitude "
+            f"{fundamental:.3g} against a window RMS of {spread:.3g}")
+    distortion = np.sqrt(np.sum(amplitudes[1:] ** 2))
+    if distortion == 0:
+        return -np.inf
+    return float(20 * np.log10(distortion / fundamental))
