@@ -38,7 +38,7 @@ setplot noise2
 let noise_v = inoise_total
 set noisev = "$&noise_v"
 
-* one tone at f0 for each amplitude, last four of ten periods kept
+* one tone at f0 for each amplitude, the last four of ten periods kept, and a little more
 set amps = ( 10m 15m 20m 25m 30m 40m )
 let count = 6
 let f_tone_hz = $ftone
@@ -52,7 +52,7 @@ foreach k 1 2 3 4 5 6
   let period = 1/$ftone
   let tstop = 10*period
   let tstep = period/400
-  let tstart = 6*period
+  let tstart = 5.9*period
   tran $&tstep $&tstop $&tstart $&tstep
   linearize i(vout)
   let iload = i(vout)

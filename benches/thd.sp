@@ -31,13 +31,13 @@ let f0mhz = f0/1e6
 echo "f_tone_mhz = $&f0mhz"
 set ftone = "$&f0"
 
-* run ten periods of the tone and keep the last four
+* run ten periods of the tone and keep the last four and a little more
 alterparam ftone=$ftone
 reset
 let period = 1/$ftone
 let tstop = 10*period
 let tstep = period/400
-let tstart = 6*period
+let tstart = 5.9*period
 tran $&tstep $&tstop $&tstart $&tstep
 linearize i(vout)
 let iload = i(vout)

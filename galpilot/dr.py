@@ -1,11 +1,11 @@
 """Post script of the dr bench"""
 
-import argparse
 import math
 import os
 import sys
 
-from galpilot.thd import check_tone, measure, read_figures
+from galpilot.records import post_main, read_figures, reporter
+from galpilot.thd import check_tone, measure
 
 FIGURES_FILE = "dr.txt"
 WAVEFORM_PATTERN = "dr_wave_{}.txt"
@@ -13,8 +13,7 @@ REQUIRED_KEYS = ("f_tone_hz", "cycles", "noise_v", "count")
 THD_LIMIT_DB = -40.0
 
 
-def progress(message):
-    print(f"dr: {message}", file=sys.stderr, flush=True)
+progress = reporter("dr")
 
 
 def check_amplitudes(figures):
@@ -105,26 +104,9 @@ def run(folder):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m galpilot.dr",
-        description="Find the input amplitude at -40 dB THD from the dr "
-                    "bench runs and give the dynamic range over the noise.")
-    parser.add_argument(
-        "--dir", help="run folder, overrides the SIGNOFF_DIR variable")
-    options = parser.parse_args(arguments)
-
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        progress("error: no run folder, set SIGNOFF_DIR or pass --dir")
-        return 2
-    progress(f"run folder {folder}")
-    try:
-        lines = run(folder)
-    except (OSError, ValueError) as error:
-        progress(f"error: {error}")
-        return 1
-    print("\n".join(lines), flush=True)
-    return 0
+    return post_main(
+        "dr", "Find the input amplitude at -40 dB THD from the dr bench runs "
+        "and give the dynamic range over the noise.", run, arguments)
 
 
 if __name__ == "__main__":

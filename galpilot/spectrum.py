@@ -128,3 +128,55 @@ def thd_db(time, value, frequency, cycles):
     if distortion == 0:
         return -np.inf
     return float(20 * np.log10(distortion / fundamental))
+
+
+
+TONE_SAMPLES_PER_PERIOD = 64
+# Source samples needed a period of the highest tone, for the same reason
+# as MIN_SOURCE_SAMPLES_PER_PERIOD but on tones of similar size
+MIN_TONE_SOURCE_SAMPLES = 50
+
+
+def tone_amplitudes(time, value, frequencies, window):
+    """Return the peak amplitudes of several tones over the last window.
+
+    The window must hold a whole number of periods of every tone, so that
+    each tone falls on its own DFT bin.
+    """
+    if frequencies is None or len(frequencies) == 0:
+        raise ValueError("at least one tone frequency is required")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError(
+            f"tone frequencies must be positive, got {frequencies}")
+    time, value, window, _ = check_inputs(time, value, window, 1)
+
+    # Check that every tone has whole periods in the window
+    periods = frequencies * window
+    whole = np.round(periods).astype(int)
+    if np.any(whole < 1) or np.any(np.abs(periods - whole) > 1e-6 * periods):
+        raise ValueError(
+            f"a window of {window:.6g} s holds no whole number of periods "
+            f"of every tone {frequencies}")
+
+    # Place the window at the end and check the source density there
+    start = time[-1] - window
+    if start < time[0] - LENGTH_TOLERANCE * window:
+        raise ValueError(
+            f"record too short: {time[-1] - time[0]:.4g} s long, the window "
+            f"needs {window:.4g} s")
+    shortest = 1 / np.max(frequencies)
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    widest = np.max(np.diff(time[first:])) if time.size > 1 else window
+    if widest > shortest / MIN_TONE_SOURCE_SAMPLES * (1 + 1e-6):
+        raise ValueError(
+            f"record too coarse: a time step of {widest:.4g} s in the "
+            f"window, at most {shortest / MIN_TONE_SOURCE_SAMPLES:.4g} s "
+            f"allowed")
+
+    # Resample finely for the highest tone and read each tone's bin
+    points = int(np.max(whole)) * TONE_SAMPLES_PER_PERIOD
+    grid = start + np.arange(points) * (window / points)
+    samples = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(samples - np.mean(samples))
+    return 2 * np.abs(spectrum[whole]) / points

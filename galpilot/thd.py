@@ -1,48 +1,17 @@
 """Post script of the thd bench"""
 
-import argparse
 import math
 import os
 import sys
 
 from galpilot.spectrum import thd_db
-from galpilot.testmode import read_waveform
+from galpilot.records import post_main, read_figures, read_waveform, reporter
 
 WAVEFORM_FILE = "thd_wave.txt"
 FIGURES_FILE = "thd.txt"
 REQUIRED_KEYS = ("f_tone_hz", "cycles")
 
-
-def progress(message):
-    print(f"thd: {message}", file=sys.stderr, flush=True)
-
-
-def read_figures(path, required):
-    """Return the name = value lines of a file as a dictionary."""
-    if not os.path.isfile(path):
-        raise ValueError(f"{path} not found")
-    figures = {}
-    with open(path, encoding="utf-8") as stream:
-        for number, line in enumerate(stream, start=1):
-            if not line.strip():
-                continue
-            name, equals, text = line.partition("=")
-            name = name.strip()
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not equals or not name or not math.isfinite(value):
-                raise ValueError(
-                    f"{path} line {number}: expected name = number, "
-                    f"got {line.strip()!r}")
-            if name in figures:
-                raise ValueError(f"{path} line {number}: {name} given twice")
-            figures[name] = value
-    for key in required:
-        if key not in figures:
-            raise ValueError(f"{path}: {key} missing")
-    return figures
+progress = reporter("thd")
 
 
 def check_tone(figures):
@@ -79,26 +48,9 @@ def run(folder):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m galpilot.thd",
-        description="Measure the THD of the last cycles of the thd bench "
-                    "tone.")
-    parser.add_argument(
-        "--dir", help="run folder, overrides the SIGNOFF_DIR variable")
-    options = parser.parse_args(arguments)
-
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        progress("error: no run folder, set SIGNOFF_DIR or pass --dir")
-        return 2
-    progress(f"run folder {folder}")
-    try:
-        lines = run(folder)
-    except (OSError, ValueError) as error:
-        progress(f"error: {error}")
-        return 1
-    print("\n".join(lines), flush=True)
-    return 0
+    return post_main(
+        "thd", "Measure the THD of the last cycles of the thd bench tone.",
+        run, arguments)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,45 @@
+* Test-mode ringing at code 4
+
+.include cells/galpilot.sp
+.include benches/fixture.sp
+
+.param code=4 tedge=4u
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vd vd 0 dc 0 ac 1
+Vtest test 0 pwl(0 0 {tedge} 0 {tedge+1n} {vddd})
+xdut vdd vddd 0 inp inn vcmi out tout code0 code1 code2 code3 testpin galpilot
+xfix vdd vddd 0 vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin fixture code={code}
+Vout out outl 0
+Vtout tout toutl 0
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* find f0 from the load current with TEST low
+op
+ac dec 100 1e5 1e7
+let g = mag(i(vout))
+meas ac gmax max g
+let g3 = gmax/sqrt(2)
+meas ac flo when g=g3 rise=1
+meas ac fhi when g=g3 fall=1
+let f0_ac_mhz = sqrt(flo*fhi)/1e6
+let period_s = 6e-6/(2+4)
+echo "f0_ac_mhz = $&f0_ac_mhz"
+print f0_ac_mhz period_s > testmode.txt
+
+* step into z1 at the TEST edge, record three nominal periods of TOUT
+tran 1n 7u 3.9u 1n
+let v0 = v(toutl)[0]
+set vbefore = "$&v0"
+linearize v(toutl)
+let tshift = time - 4u
+let vtout = v(toutl) - $vbefore
+setscale tshift
+wrdata tout.txt vtout
+.endc
+
+.end
