@@ -3,7 +3,7 @@
 .include cells/galpilot.sp
 .include benches/fixture.sp
 
-.param code=4 rsource=1k iload=0
+.param code=4 iload=0
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -14,33 +14,41 @@ xfix vdd vddd 0 vd test fixp fixn vcmi outl toutl code0 code1 code2 code3 testpi
 Vout out outl 0
 Vtout tout toutl 0
 
-* own driving stage with ideal source resistors; the fixture's stays unused
-Ecm cm 0 vcmi 0 1
-Ep sp cm vd 0 0.5
-En sn cm vd 0 -0.5
-Rp sp inp {max(rsource, 1m)}
-Rn sn inn {max(rsource, 1m)}
+* The integrator nodes float on their loops, so the operating point is
+* started near vref.
+.nodeset v(xdut.z1)=1.15 v(xdut.xcore.z2)=1.15
+
+* source resistance changed around the fixture's 1 kOhm: a bypass across it
+* for none, an ideal resistor in series for 2 kOhm, 1 Ohm standing for nothing
+Rbp xfix.sp fixp 1e12
+Rbn xfix.sn fixn 1e12
+Rp fixp inp 1
+Rn fixn inn 1
 Iload vcmi 0 {iload}
 
 .control
 set num_threads=1
 
 * f0, Q and gain at source resistances of 0, 1 and 2 kOhm and with 0.1 uA from VCMI
+* The cases change elements in place, so each operating point starts from the last.
 foreach case 1 2 3 4
   if $case eq 1
-    alterparam rsource=0
+    alter rbp = 1
+    alter rbn = 1
   end
   if $case eq 2
-    alterparam rsource=1k
+    alter rbp = 1e12
+    alter rbn = 1e12
   end
   if $case eq 3
-    alterparam rsource=2k
+    alter rp = 1k
+    alter rn = 1k
   end
   if $case eq 4
-    alterparam rsource=1k
-    alterparam iload=0.1u
+    alter rp = 1
+    alter rn = 1
+    alter iload dc = 0.1u
   end
-  reset
   op
   ac dec 100 1e5 1e7
   unlet gmax flo fhi
@@ -57,20 +65,19 @@ foreach case 1 2 3 4
   echo "case{$case}_gain_db = $&gdb"
 end
 
-* port emitter currents at code 15
-alterparam rsource=1k
+* port collector currents at code 15, read in their cascodes
 alterparam iload=0
 alterparam code=15
 reset
 op
-let ie_p1 = -@q.xdut.xcore.x1.xqp.qnpn13g2[ie]*1e6
-let ie_n1 = -@q.xdut.xcore.x1.xqn.qnpn13g2[ie]*1e6
-let ie_p2 = -@q.xdut.xcore.x2.xqp.qnpn13g2[ie]*1e6
-let ie_n2 = -@q.xdut.xcore.x2.xqn.qnpn13g2[ie]*1e6
-echo "code15_ie_p1_ua = $&ie_p1"
-echo "code15_ie_n1_ua = $&ie_n1"
-echo "code15_ie_p2_ua = $&ie_p2"
-echo "code15_ie_n2_ua = $&ie_n2"
+let ic_p1 = @n.xdut.xcore.x1.xmkp.nsg13_hv_nmos[ids]*1e6
+let ic_n1 = @n.xdut.xcore.x1.xmkn.nsg13_hv_nmos[ids]*1e6
+let ic_p2 = @n.xdut.xcore.x2.xmkp.nsg13_hv_nmos[ids]*1e6
+let ic_n2 = @n.xdut.xcore.x2.xmkn.nsg13_hv_nmos[ids]*1e6
+echo "code15_ic_p1_ua = $&ic_p1"
+echo "code15_ic_n1_ua = $&ic_n1"
+echo "code15_ic_p2_ua = $&ic_p2"
+echo "code15_ic_n2_ua = $&ic_n2"
 .endc
 
 .end

@@ -62,32 +62,26 @@ XMka ga vcc ca vss sg13_hv_nmos w=24u l=1u
 XMkb gb vcc cb vss sg13_hv_nmos w=24u l=1u
 
 * pair loads, 12 uA a side at code 4
-XPa1 sa ga vdd vdd sg13_hv_pmos w=12u l=1u
-XPa2 ga vcp sa vdd sg13_hv_pmos w=12u l=1u
-XPb1 sb gb vdd vdd sg13_hv_pmos w=12u l=1u
-XPb2 gb vcp sb vdd sg13_hv_pmos w=12u l=1u
+* Narrow and uncascoded: their noise reaches the output unfiltered, so their gm
+* is kept low, and a cascode on vcp has no room at these overdrives at code 15.
+XPa ga ga vdd vdd sg13_hv_pmos w=6u l=2u
+XPb gb gb vdd vdd sg13_hv_pmos w=6u l=2u
 
 * damping copy, 0.5 push-pull into od
-XPdb1 sdb gb vdd vdd sg13_hv_pmos w=6u l=1u
-XPdb2 od vcp sdb vdd sg13_hv_pmos w=6u l=1u
-XPda1 sda ga vdd vdd sg13_hv_pmos w=6u l=1u
-XPda2 dd vcp sda vdd sg13_hv_pmos w=6u l=1u
+XPdb od gb vdd vdd sg13_hv_pmos w=3u l=2u
+XPda dd ga vdd vdd sg13_hv_pmos w=3u l=2u
 XNdd1 sdd dd vss vss sg13_hv_nmos w=6u l=1u
 XNdd2 dd vcn sdd vss sg13_hv_nmos w=6u l=1u
 XNdo1 sdo dd vss vss sg13_hv_nmos w=6u l=1u
 XNdo2 od vcn sdo vss sg13_hv_nmos w=6u l=1u
 
 * feed copies, 0.4 single-ended into the cccdta2 ports
-XPfa1 sfa ga vdd vdd sg13_hv_pmos w=4.8u l=1u
-XPfa2 fp vcp sfa vdd sg13_hv_pmos w=4.8u l=1u
-XPfb1 sfb gb vdd vdd sg13_hv_pmos w=4.8u l=1u
-XPfb2 fn vcp sfb vdd sg13_hv_pmos w=4.8u l=1u
+XPfa fp ga vdd vdd sg13_hv_pmos w=2.4u l=2u
+XPfb fn gb vdd vdd sg13_hv_pmos w=2.4u l=2u
 
 * output copy, 1.0 push-pull into op
-XPoa1 soa ga vdd vdd sg13_hv_pmos w=12u l=1u
-XPoa2 op vcp soa vdd sg13_hv_pmos w=12u l=1u
-XPob1 sob gb vdd vdd sg13_hv_pmos w=12u l=1u
-XPob2 do vcp sob vdd sg13_hv_pmos w=12u l=1u
+XPoa op ga vdd vdd sg13_hv_pmos w=6u l=2u
+XPob do gb vdd vdd sg13_hv_pmos w=6u l=2u
 XNod do do sod vss sg13_hv_nmos w=12u l=1u
 XRod sod vss vss rppd w=0.5u l=36u b=0           ; 20 kOhm cuts this mirror's noise at the output
 XNoo op do soo vss sg13_hv_nmos w=12u l=1u
