@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from galpilot.records import check_record
+
 # TOUT load of 20 kOhm and 1 pF
 LOAD_TAU_S = 20e-9
 
@@ -26,23 +28,11 @@ def check_inputs(time, voltage, period):
         raise ValueError("time, voltage and period are all required")
     try:
         period = float(period)
-        time = np.asarray(time, dtype=float)
-        voltage = np.asarray(voltage, dtype=float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"inputs must be numbers: {error}") from None
     if not np.isfinite(period) or period <= 0:
         raise ValueError(f"period must be positive and finite, got {period}")
-    if time.ndim != 1 or voltage.ndim != 1:
-        raise ValueError("time and voltage must be one-dimensional")
-    if time.size == 0 or voltage.size == 0:
-        raise ValueError("time and voltage must not be empty")
-    if time.size != voltage.size:
-        raise ValueError(
-            f"time has {time.size} samples but voltage has {voltage.size}")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(voltage)):
-        raise ValueError("time and voltage must not hold NaN or inf")
-    if time.size > 1 and not np.all(np.diff(time) > 0):
-        raise ValueError("time must be strictly increasing")
+    time, voltage = check_record(time, voltage, "voltage")
     return time, voltage, period
 
 

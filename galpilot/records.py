@@ -8,6 +8,35 @@ import sys
 import numpy as np
 
 
+def check_record(time, value, name="value"):
+    """Return time and value as checked one-dimensional float arrays."""
+    try:
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"inputs must be numbers: {error}") from None
+    if time.ndim != 1 or value.ndim != 1:
+        raise ValueError(f"time and {name} must be one-dimensional")
+    if time.size == 0 or value.size == 0:
+        raise ValueError(f"time and {name} must not be empty")
+    if time.size != value.size:
+        raise ValueError(
+            f"time has {time.size} samples but {name} has {value.size}")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise ValueError(f"time and {name} must not hold NaN or inf")
+    if time.size > 1 and not np.all(np.diff(time) > 0):
+        raise ValueError("time must be strictly increasing")
+    return time, value
+
+
+def widest_step(time, start, fallback):
+    """Return the widest sample step of a record from start to its end."""
+    if time.size < 2:
+        return fallback
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    return np.max(np.diff(time[first:]))
+
+
 def read_waveform(path):
     """Return the two columns of a wrdata file as time and value arrays."""
     if not os.path.isfile(path):

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from galpilot.records import check_record, widest_step
+
 SAMPLES_PER_PERIOD = 256
 HARMONIC_COUNT = 10
 # A fundamental this far under the window RMS means the tone is not at the
@@ -23,8 +25,6 @@ def check_inputs(time, value, frequency, cycles):
     try:
         frequency = float(frequency)
         cycles_number = float(cycles)
-        time = np.asarray(time, dtype=float)
-        value = np.asarray(value, dtype=float)
     except (TypeError, ValueError) as error:
         raise ValueError(f"inputs must be numbers: {error}") from None
     if not np.isfinite(frequency) or frequency <= 0:
@@ -34,17 +34,7 @@ def check_inputs(time, value, frequency, cycles):
         raise ValueError(f"cycles must be positive, got {cycles}")
     if cycles_number != np.floor(cycles_number):
         raise ValueError(f"cycles must be a whole number, got {cycles}")
-    if time.ndim != 1 or value.ndim != 1:
-        raise ValueError("time and value must be one-dimensional")
-    if time.size == 0 or value.size == 0:
-        raise ValueError("time and value must not be empty")
-    if time.size != value.size:
-        raise ValueError(
-            f"time has {time.size} samples but value has {value.size}")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise ValueError("time and value must not hold NaN or inf")
-    if time.size > 1 and not np.all(np.diff(time) > 0):
-        raise ValueError("time must be strictly increasing")
+    time, value = check_record(time, value)
     return time, value, frequency, int(cycles_number)
 
 
@@ -68,8 +58,7 @@ def resample(time, value, frequency, cycles):
 
     # Check the source density over the window
     period = 1 / frequency
-    first = max(np.searchsorted(time, start, side="right") - 1, 0)
-    widest = np.max(np.diff(time[first:])) if time.size > 1 else length
+    widest = widest_step(time, start, length)
     if widest > period / MIN_SOURCE_SAMPLES_PER_PERIOD * (1 + 1e-6):
         raise ValueError(
             f"record too coarse: a time step of {widest:.4g} s in the "
@@ -166,8 +155,7 @@ def tone_amplitudes(time, value, frequencies, window):
             f"record too short: {time[-1] - time[0]:.4g} s long, the window "
             f"needs {window:.4g} s")
     shortest = 1 / np.max(frequencies)
-    first = max(np.searchsorted(time, start, side="right") - 1, 0)
-    widest = np.max(np.diff(time[first:])) if time.size > 1 else window
+    widest = widest_step(time, start, window)
     if widest > shortest / MIN_TONE_SOURCE_SAMPLES * (1 + 1e-6):
         raise ValueError(
             f"record too coarse: a time step of {widest:.4g} s in the "

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the review showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Figures are from schematic runs. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its result
+   * - 1
+     - Damping and loop copies fed into p1 and n1, which the 1 kOhm source also drives, so f0 and Q followed the driver's impedance (0.48 MHz and Q = 2.06 at code 4).
+     - blocks f0, Q, THD, DR, pilot, test rows
+     - p1 and n1 carry the input alone. Damping and loop are push-pull copies summed at z1, and the feed pair drives the undriven ports of cccdta2.
+     - Review bench with source resistances of 0, 1 and 2 kOhm. At tt f0 is 0.9648 MHz and Q is 1.0497 in all three, and at fast 1.1818 MHz and 1.0638 (moves under 0.01 percent). At slow the deck's operating point did not converge, so no figure was taken there.
+   * - 2
+     - Single-ended copies put code-scaled DC into fixed PTAT port sinks, which cut the cccdta2 port npn off from about code 10.
+     - blocks f0_code15, q_code15
+     - Only the feed pair lands on ports, and the dac adds 0.8 Iu (2 + code) to each cccdta2 port sink.
+     - Rows f0_code15 and q_code15 (met at every corner, 2.239 MHz and Q = 1.161 at slow). Port collector currents at code 15, slow, printed by the ac deck of the signoff run: 6.20 and 6.20 uA in cccdta1, 2.16 and 2.17 uA in cccdta2 (2.31 uA at code 0).
+   * - 3
+     - Dynamic range was budgeted at typical only, and the slow corner loses 2.8 dB.
+     - blocks dr at slow
+     - Budget at slow, z2 swings 1.6 times z1, and the output path is kept quiet: the first OTA's PMOS loads and copies run at a low W/L with no cascode, and its NMOS turning mirror has 20 kOhm of rppd degeneration.
+     - Row dr: 42.3 dB at tt, 40.04 dB at slow, 44.4 dB at fast. The -40 dB amplitude and the noise are printed beside it (19.4 mV and 193 uV at slow).
+   * - 4
+     - Mirror poles at 50 f0 raise Q to 1.11 to 1.40 and shift f0 by about 3 percent.
+     - degrades Q rows and model_f0
+     - Each mirror, cascode and port pole sits well above f0, and the ac bench prints the excess phase of the second integrator at f0.
+     - Rows q_code4 (1.064 worst, fast) and q_code15 (1.248 worst, fast). Excess phase at tt: 1.2 deg at code 0, 3.1 deg at code 4, 7.8 deg at code 15. The model's pole is not built yet.
+   * - 5
+     - A large test step detunes OTA2, a predictor with no constant term reads the TOUT offset as an f0 error, a fixed skip is too long at code 15, and f0 read from v(OUT) carries the pad pole.
+     - blocks test_f0
+     - Step of IB13/24, a predictor with a constant term, a skip of five load time constants or a tenth of the period, and f0 measured on the load current.
+     - Row test_f0: 0.91, 1.20 and 0.67 percent at tt, slow and fast. Estimator tests at codes 0, 4 and 15 with offsets of both signs.
+   * - 6
+     - VCMI is a bare replica port, so a 1 uA load moves it by 18 mV.
+     - degrades the gain
+     - VCMI is sense only, at most 0.1 uA and 10 pF, and the benches load it with 10 pF. The replica runs at 1 uA, so its output resistance is about 26 kOhm.
+     - Review bench with 0.1 uA drawn from VCMI: the gain at f0 rises by 0.47 dB at tt and 0.36 dB at fast, within 0.5 dB, and f0 moves by 0.01 percent. Slow was not run (see finding 1).
+   * - 7
+     - The corner shifts of +22 and -17 percent leave little margin at fast when typical is centred near 0.98 MHz.
+     - degrades f0_code4
+     - The capacitor units centre the typical f0 at 0.965 MHz.
+     - Row f0_code4: 0.801, 0.965 and 1.182 MHz at slow, tt and fast.
+   * - 8
+     - Start-up timed from the start of a 1 ms ramp cannot meet 50 us.
+     - blocks startup
+     - startup_us is timed from the end of the ramp.
+     - Row startup at ramps of 10 us and 1 ms: 0 us at every corner, since the unit current has settled before the ramp ends.
+   * - 9
+     - More than 5 MOhm on each z node cannot be met, and a sentence on the noise bandwidth was ambiguous.
+     - cosmetic
+     - The rule is 1 MOhm, and the sentence was rewritten.
+     - None needed.
+   * - 10
+     - At power-up the feed copies can source more current into p2 and n2 than their sinks take, so the port emitters float towards VDD and reverse-bias the emitter junctions.
+     - breakdown at power-up
+     - An sg13_hv_pmos clamp from each of p2 and n2 to VSS, with its gate on the port base line, holds the port below vbp plus one threshold. It is off in operation.
+     - Own rows npn_vce and port_veb of the startup bench at codes 4 and 15: VCE at most 1.51 V (fast, code 15), reverse VEB at most 0.83 V (slow, code 15).
+   * - 11
+     - The start-up figure was taken against the run's own final value, so a bias stuck near zero current would pass.
+     - hides a dead bias
+     - The target is the PTAT drop of an operating point checked to conduct (within 10 percent of VT ln 8), else VT ln 8 itself, and the bench prints 1e6 unless the last point is inside the window.
+     - Row startup. The planted fault tests/faults/startup_dead.patch, a start-up follower whose gate is tied to VSS, makes the row fail at every corner in the signoff run.
+   * - 12
+     - The f0 error rows had an upper limit only and the error was not defined as a magnitude, so an estimate 10 percent low would pass.
+     - hides a wrong estimate
+     - f0_err_pct is 100 |f0_test - f0_ac| / f0_ac. The model's figure will be defined the same way against the extracted core.
+     - Tests of galpilot.testmode with the estimate both above and below the AC figure. The model row is not built yet and is on the pending list.
+   * - 13
+     - A few millivolts of differential DC at the input must be absorbed by OTA2's loop copy, whose range falls with the code, so f0 and Q drop at low codes.
+     - detunes codes 0 and 1
+     - The pin table allows 2 mV of differential DC at the input.
+     - Own row input_offset: f0 at codes 0 and 1 moves by at most 1.95, 2.77 and 1.37 percent at tt, slow and fast with 2 mV of either sign, against 3 percent.

@@ -22,3 +22,15 @@ Transient runs from power-up stopped with "timestep too small" on an npn13G2 of 
 
 ## npn collector-emitter voltage 1.63 V during power-up
 While the integrators charge from zero at power-up, the OTA pair emitters sit near ground, and the collector of a pair device that carries no current floats up to the cascode gate line minus one threshold. At the fast corner this gave 1.63 V of VCE, above the model's 1.6 V. The follower that drives the cascode line vcc was widened from 1 um to 8 um, which lowers vcc by about 0.13 V, and the largest VCE at the fast corner is now 1.47 V. The startup bench prints it as vce_max_v.
+
+## Q and f0 at code 0 scattered across mismatch samples
+In the first mismatch run, f0 at code 0 ranged from 0.13 to 0.38 MHz, and two of 30 samples lost their bandpass shape, so the ac bench gave no figure there. The kit draws the area mismatch of an npn13G2 once an instance, with a sigma of 10 percent whatever its Nx. The input ports were single Nx=8 devices, so their VBE mismatch drove up to 2 uA of DC into z1, more than OTA2's loop copy can absorb at code 0 (2.5 uA). The ports are now eight (cccdta1) and three (cccdta2) separate Nx=1 instances a side, the OTA pairs are quads of Nx=1 devices, the PTAT core is built from 2 and 16 instances, and the differencer mirrors are larger. Q at code 4 over 30 samples now lies from 1.00 to 1.13.
+
+## Test step upset every NMOS cascode
+The step source was first switched at its cascode gate, which a transmission gate connected to vcn while a pull-down released it. For a moment both conducted and shorted vcn to VSS, and vcn fell from 1.22 to 0.65 V. Every wide-swing NMOS cascode of the core then disturbed z1, and the ringing read 37 percent low. The switch now sits under the mirror device, and the cascode gate stays on vcn.
+
+## Dynamic range at the slow corner
+The first complete run gave 39.6 dB at the slow corner. Noise analysis there put 46 percent of the output noise power in the OTA1 pair and 31 percent in its PMOS loads and output copies. Those PMOS devices went from w=12u l=1u with cascodes to w=6u l=2u without, which lowered their gm. The slow figure rose to 40.04 dB, which meets the limit by 0.04 dB only.
+
+## Operating point at the slow corner
+The operating point of the whole circuit at the slow corner converges or fails with small changes to a deck, such as an extra resistor or a .nodeset, and a failed one ends the run. The row benches converge as they stand. The design review deck does not converge at the slow corner, so its cases are recorded at tt and fast only. A robust start for the operating point is still open.

@@ -1,0 +1,96 @@
+# galpilot
+
+galpilot is a hard IP block for optical transceiver chips on IHP SG13G2. It is a continuous-time bandpass filter with a Q of 1 whose centre frequency is set by a 4-bit code, f0 = (2 + code)/6 MHz, and it extracts the pilot tone of the monitor-photodiode path. Two current-controlled current-differencing transconductance amplifiers (CCCDTAs) and two grounded cap_cmim capacitors form a transadmittance biquad. A PTAT bias generator sets every transconductance, so f0 depends on an rppd resistor and the MIM capacitors only. A test mode lets a production tester ring the filter and estimate f0 and Q from the ringing.
+
+```
+          CODE[3:0]  TEST                 (VDDD logic levels)
+              |        |
+          +---v--------v---+
+          |  lshift x5     |
+          +---+--------+---+
+              |        |
+ +------+  Iu +--v--+  |   IB13, IB23, port sinks
+ | bias +---->| dac +--|------------------------+
+ +--+---+     +-----+  |                        |
+    | port bias, cascode lines, VCMI            |
+    |              +----------------------------v----------+
+INP-+--- 1k ext -->| p1,n1 cccdta1 --feed pair--> p2,n2     |
+INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
+                   | output copy ---------------------+      |
+                   +------------^---------------------|------+
+                         step into z1                 | iout
+                   +------------+---------------------v------+
+                   | testblk: switched step, TG OUT / TOUT    |---> OUT, TOUT
+                   +------------------------------------------+
+```
+
+## Results
+
+The figures below are from the schematic (no layout is drawn yet), from the run of `signoff run signoff/galpilot.toml` on this commit, at the three corners of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). They are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| f0 at code 0 | at most 0.5 MHz | 0.322 MHz | 0.268 MHz | 0.397 MHz |
+| f0 at code 4 | 0.75 to 1.25 MHz | 0.965 MHz | 0.801 MHz | 1.182 MHz |
+| f0 at code 15 | at least 2.0 MHz | 2.703 MHz | 2.239 MHz | 3.309 MHz |
+| Q at code 4 | 0.8 to 1.25 | 1.050 | 1.041 | 1.064 |
+| Q at code 4, 30 mismatch samples at tt | 0.8 to 1.25 | 1.000 to 1.132 | | |
+| Q at code 15 | at most 2.0 | 1.194 | 1.161 | 1.248 |
+| THD, 10 mV peak at f0, code 4 | at most -40 dB | -52.4 dB | -51.0 dB | -53.5 dB |
+| Dynamic range, code 4 | at least 40 dB | 42.3 dB | 40.04 dB | 44.4 dB |
+| Input amplitude at -40 dB THD (peak) | | 22.6 mV | 19.4 mV | 26.2 mV |
+| Input-referred noise, 0.1 to 10 MHz (RMS) | | 173 uV | 193 uV | 159 uV |
+| Supply current, code 4, test mode off | at most 150 uA | 147.6 uA | | |
+| Test-mode f0 error | at most 3 % | 0.91 % | 1.20 % | 0.67 % |
+| Pilot rejection from power-up | at least 12 dB | 18.8 dB | 15.3 dB | 19.0 dB |
+| Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | 0 us | 0 us | 0 us |
+| Bias loop phase margin | at least 45 deg | 82.3 deg | 83.4 deg | 81.1 deg |
+| Model against extracted core, f0 | at most 3 % | not built yet | | |
+| Stretch: dynamic range | at least 50 dB | 42.3 dB (missed) | 40.04 dB (missed) | 44.4 dB (missed) |
+
+The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. At the slow corner it clears its limit by 0.04 dB only. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
+
+The project adds rows of its own. With 2 mV of differential DC at the input, f0 at codes 0 and 1 moves by at most 2.8 percent (slow). Through a power-up at codes 4 and 15, no npn13G2 sees more than 1.51 V of VCE (fast, code 15), and no port emitter is reverse-biased by more than 0.83 V (slow, code 15).
+
+## Pins
+
+| Pin | Level | Function |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | analog supply |
+| VDDD | 1.08 to 1.32 V | supply of the control inputs, the chip's core supply |
+| INP, INN | DC equal to VCMI, at most 2 mV of differential DC | differential input, about 3.2 kOhm each to VCMI at tt, driven through 1 kOhm each |
+| VCMI | about 0.5 V | input common-mode reference, a replica port. Sense only, at most 0.1 uA and 10 pF |
+| OUT | mid-supply | bandpass output current into an external load at mid-supply, with TEST low |
+| TOUT | mid-supply | the same current, with TEST high |
+| CODE0 to CODE3, TEST | VDDD CMOS | tuning code and test mode |
+
+Your driving stage must take its common mode from VCMI, since the ports sit at a level that moves with VBE. The transfer at f0 is about 486 uS (output current over differential input voltage, 1 kOhm source resistors, tt). At code 15 the supply current rises to about 300 uA, which no row limits.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
+
+Set up and run the sign-off of the filter on a fresh machine:
+
+    python3 -m pip install -r requirements.txt && make signoff
+
+Set up and run the tests of the Python code:
+
+    python3 -m pip install -r requirements.txt && make test
+
+`bash .ci/run` does both and prints signoff/pending. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines.
+
+## Contents
+
+| Folder | Holds |
+|---|---|
+| cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift |
+| benches/ | ngspice decks of the rows, the shared bench fixture and the design review deck |
+| galpilot/ | the test-mode estimator and the measurements that the benches run after ngspice |
+| tests/ | pytest cases, and tests/faults/ with the planted fault |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| doc/ | the design review and the design failures |
+
+## Test mode
+
+With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT. `python3 -m galpilot.testmode --dir RUNDIR` estimates f0 and Q from the TOUT waveform that the testmode bench writes. The estimator, `galpilot.estimate.estimate(time, voltage, period)`, skips five load time constants or a tenth of the nominal period, whichever is longer, and fits a second-order linear predictor with a constant term over two nominal periods. The record must be sampled at least 200 times a nominal period.
