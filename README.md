@@ -64,7 +64,7 @@ The project adds rows of its own. With 2 mV of differential DC at the input, f0 
 | TOUT | mid-supply | the same current, with TEST high |
 | CODE0 to CODE3, TEST | VDDD CMOS | tuning code and test mode |
 
-Your driving stage must take its common mode from VCMI, since the ports sit at a level that moves with VBE. The transfer at f0 is about 486 uS (output current over differential input voltage, 1 kOhm source resistors, tt). At code 15 the supply current rises to 311.5 uA (idd bench at code 15, tt, schematic), which no row limits.
+Your driving stage must take its common mode from VCMI, since the ports sit at a level that moves with VBE. The transfer at f0 is about 486 uS (output current over differential input voltage, 1 kOhm source resistors, ac bench at tt, schematic). At code 15 the supply current rises to 311.5 uA (idd bench at code 15, tt, schematic), which no row limits.
 
 ## Sign-off
 
