@@ -39,36 +39,37 @@ def check_inputs(time, value, frequency, cycles):
 
 
 def resample(time, value, frequency, cycles):
-    """Return the last cycles periods of a record on a uniform grid, and
-    cycles as a whole number.
-
-    The grid holds SAMPLES_PER_PERIOD points a period and leaves out the
-    end point, so that the window is whole periods for the DFT.
-    """
+    """Return the last cycles periods of a record on a uniform grid of
+    SAMPLES_PER_PERIOD points a period, and cycles as a whole number."""
     time, value, frequency, cycles = check_inputs(
         time, value, frequency, cycles)
 
-    # Place the window at the end of the record
-    length = cycles / frequency
+    points = cycles * SAMPLES_PER_PERIOD
+    samples = last_window(time, value, cycles / frequency, 1 / frequency,
+                          MIN_SOURCE_SAMPLES_PER_PERIOD, points)
+    return samples, cycles
+
+
+def last_window(time, value, length, shortest, min_source, points):
+    """Return the last length seconds of a record as points uniform samples.
+
+    The end point is left out, so that the window is whole periods for the
+    DFT. The record must be at least length long and hold min_source
+    samples in every shortest period over the window.
+    """
     start = time[-1] - length
     if start < time[0] - LENGTH_TOLERANCE * length:
         raise ValueError(
-            f"record too short: {time[-1] - time[0]:.4g} s long, "
-            f"{cycles} cycles of {frequency:.6g} Hz need {length:.4g} s")
-
-    # Check the source density over the window
-    period = 1 / frequency
+            f"record too short: {time[-1] - time[0]:.4g} s long, the window "
+            f"needs {length:.4g} s")
     widest = widest_step(time, start, length)
-    if widest > period / MIN_SOURCE_SAMPLES_PER_PERIOD * (1 + 1e-6):
+    if widest > shortest / min_source * (1 + 1e-6):
         raise ValueError(
             f"record too coarse: a time step of {widest:.4g} s in the "
-            f"window, at most period/{MIN_SOURCE_SAMPLES_PER_PERIOD} = "
-            f"{period / MIN_SOURCE_SAMPLES_PER_PERIOD:.4g} s allowed")
-
-    # Interpolate linearly
-    points = cycles * SAMPLES_PER_PERIOD
+            f"window, at most {shortest:.4g} s / {min_source} = "
+            f"{shortest / min_source:.4g} s allowed")
     grid = start + np.arange(points) * (length / points)
-    return np.interp(grid, time, value), cycles
+    return np.interp(grid, time, value)
 
 
 def bin_amplitudes(samples, cycles, count):
@@ -148,23 +149,9 @@ def tone_amplitudes(time, value, frequencies, window):
             f"a window of {window:.6g} s holds no whole number of periods "
             f"of every tone {frequencies}")
 
-    # Place the window at the end and check the source density there
-    start = time[-1] - window
-    if start < time[0] - LENGTH_TOLERANCE * window:
-        raise ValueError(
-            f"record too short: {time[-1] - time[0]:.4g} s long, the window "
-            f"needs {window:.4g} s")
-    shortest = 1 / np.max(frequencies)
-    widest = widest_step(time, start, window)
-    if widest > shortest / MIN_TONE_SOURCE_SAMPLES * (1 + 1e-6):
-        raise ValueError(
-            f"record too coarse: a time step of {widest:.4g} s in the "
-            f"window, at most {shortest / MIN_TONE_SOURCE_SAMPLES:.4g} s "
-            f"allowed")
-
     # Resample finely for the highest tone and read each tone's bin
     points = int(np.max(whole)) * TONE_SAMPLES_PER_PERIOD
-    grid = start + np.arange(points) * (window / points)
-    samples = np.interp(grid, time, value)
+    samples = last_window(time, value, window, 1 / np.max(frequencies),
+                          MIN_TONE_SOURCE_SAMPLES, points)
     spectrum = np.fft.rfft(samples - np.mean(samples))
     return 2 * np.abs(spectrum[whole]) / points
