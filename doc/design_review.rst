@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the review showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Figures are from schematic runs. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the review showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Figures in the failing cases are from the hand calculation of the review. All others are from schematic runs: a figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - Mirror poles at 50 f0 raise Q to 1.11 to 1.40 and shift f0 by about 3 percent.
      - degrades Q rows and model_f0
      - Each mirror, cascode and port pole sits well above f0, and the ac bench prints the excess phase of the second integrator at f0.
-     - Rows q_code4 (1.064 worst, fast) and q_code15 (1.248 worst, fast). Excess phase at tt: 1.2 deg at code 0, 3.1 deg at code 4, 7.8 deg at code 15. The model's pole is not built yet.
+     - Rows q_code4 (1.064 worst, fast) and q_code15 (1.248 worst, fast). Excess phase at tt (ac bench, signoff run): 1.2 deg at code 0, 3.1 deg at code 4, 7.8 deg at code 15. The model's pole is not built yet.
    * - 5
      - A large test step detunes OTA2, a predictor with no constant term reads the TOUT offset as an f0 error, a fixed skip is too long at code 15, and f0 read from v(OUT) carries the pad pole.
      - blocks test_f0
