@@ -61,13 +61,4 @@ XC2u13 z2 vss cap_cmim w=28u l=28u
 XC2u14 z2 vss cap_cmim w=28u l=28u
 XC2u15 z2 vss cap_cmim w=28u l=28u
 
-* estimated wire loads
-XWz1 z1 vss cparasitic c=60f
-XWz2 z2 vss cparasitic c=40f
-XWp2 isp vss cparasitic c=20f
-XWn2 isn vss cparasitic c=20f
-XWinp inp vss cparasitic c=20f
-XWinn inn vss cparasitic c=20f
-XWout iout vss cparasitic c=30f
-
 .ends core

@@ -25,4 +25,13 @@ xcore vdd vss inp inn z1 iout ib13 ib23 isp isn is1 is2 vbp vref vcc vcp vcn cor
 * test mode and output steering
 xtest vdd vss iout out tout z1 t tb vgd vcn testblk
 
+* estimated wire loads between blocks
+* The core is drawn and extracted, so only the wiring outside it is estimated here.
+XWz1 z1 vss cparasitic c=20f
+XWisp isp vss cparasitic c=20f
+XWisn isn vss cparasitic c=20f
+XWinp inp vss cparasitic c=20f
+XWinn inn vss cparasitic c=20f
+XWout iout vss cparasitic c=30f
+
 .ends galpilot
