@@ -3,16 +3,25 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff clean
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: test
+.PHONY: all test gds signoff clean
+
+all: test gds
 
 # pytest cases of the estimator and the post scripts
 test:
 	$(PYTHON) -m pytest -q tests
 
+# drawn core
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
+
 # every sign-off configuration, whole
-signoff:
+signoff: gds
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
