@@ -20,6 +20,10 @@ gds: build/gds/core.gds
 build/gds/core.gds: layout/core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
 
+# picture of the drawn core for the datasheet
+doc/core_layout.png: build/gds/core.gds layout/plot.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
+
 # every sign-off configuration, whole
 signoff: gds
 	@set -e; for config in $(CONFIGS); do \

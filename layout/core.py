@@ -104,7 +104,7 @@ X2_PORTS = dict(zip("vdd vss p n z ref ol ib is vbp vcc vcp vcn".split(),
 # a list of lists an npn group (rows top to bottom), and "island Name" a PMOS in a well of its own.
 X1_LOWER = [
     "tap", "dummy Nt1", "Nz1", "Nt1", "Nt2", "Nz2", "dummy Nt1", "tap",
-    "Msr", "Msp", "Msn", "tap",
+    "Msp", "Msr", "Msn", "tap",
     "Mkp", "Mkn", "Mka", "Mkb", "tap",
     "dummy Ndd1", "Ndd1", "Ndo1", "Ndo2", "Ndd2", "dummy Ndd1", "tap",
     "Nod", "Noo", "tap", "Rod", "tap", "Roo", "tap",
@@ -113,9 +113,9 @@ X1_LOWER = [
     [["Qaa", "Qba"], ["Qbb", "Qab"]],
 ]
 X2_LOWER = [
-    [["Qaa", "Qba"], ["Qbb", "Qab"]],
+    [["Qba", "Qaa"], ["Qab", "Qbb"]],
     [["Qpa", "Qna", "Qnb", None, "Qpb", "Qpc", "Qnc"]],
-    "tap", "Msr", "Msp", "Msn", "tap",
+    "tap", "Msp", "Msr", "Msn", "tap",
     "Mkp", "Mkn", "Mka", "Mkb", "tap",
     "dummy Nt1", "Nz1", "Nt1", "Nt2", "Nz2", "dummy Nt1", "tap",
     "dummy Nld1", "Nld1", "Nlo1", "Nlo2", "Nld2", "dummy Nld1", "tap",
@@ -144,8 +144,9 @@ CAPACITORS = [
 ]
 
 # channel of horizontal buses, bottom up; local nets of the two blocks share tracks
-GLOBAL_TRACKS = ["vss", "vcn", "vcc", "vbp", "inp", "inn", "isp", "isn", "ib13", "ib23", "is1", "is2",
-                 "vref", "z1", "z2", "iout", "vcp", "vdd"]
+# The z nodes and the ports sit between quiet lines.
+GLOBAL_TRACKS = ["vss", "z1", "vcn", "inp", "vcc", "inn", "vbp", "isp", "vref", "isn", "ib13", "ib23",
+                 "is1", "is2", "iout", "vcp", "z2", "vdd"]
 X1_TRACKS = ["cp", "cn", "ca", "cb", "gp", "gn", "ga", "gb", "stn", "szn", "dt", "sdd", "sdo", "dd", "do",
              "sod", "soo", "sp", "sn", "szp", "stp"]
 X2_TRACKS = ["cp", "cn", "ca", "cb", "gp", "gn", "ga", "gb", "stn", "szn", "dt", "sld", "slo", "dl", "sa",
@@ -166,7 +167,7 @@ TAP_WIDTH = 1.0
 LOWER_HEIGHT = 37.5  # tallest part of the lower row, the 36 um rppd
 UPPER_HEIGHT = 16.0
 BUS_WIDTH, BUS_SPACE, POWER_WIDTH = 0.3, 0.5, 1.2
-UNIT, UNIT_PITCH = 28.0, 30.0
+UNIT, ROW_PITCH, COLUMN_PITCH = 28.0, 30.0, 36.5
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -499,29 +500,40 @@ for net in PORTS:
         spans[net] = (left_end, spans[net][1])
 
 # capacitor array under the blocks
+# Each unit reaches a strap in the gap on its left (z1) or on its right (z2), so that no strap
+# runs over a unit of the other node and the two integrators barely couple.
 rows, columns = len(CAPACITORS), len(CAPACITORS[0])
-array_width = columns * UNIT_PITCH
+array_width = columns * COLUMN_PITCH
 array_left = (x2_end - array_width) / 2
 array_top = -LOWER_HEIGHT - 12.0
+array_bottom = array_top - rows * ROW_PITCH
 z1_x, z2_x, vss_x = -8.0, x2_end + 8.0, -16.0
 unit_cell = pcell("cmim", w=um(UNIT), l=um(UNIT))
-straps = {"1": 7.0, "2": 21.0}
-for j, row in enumerate(CAPACITORS):
-    bottom = array_top - (j + 1) * UNIT_PITCH + 1.0
-    for i, net in enumerate(row):
-        left = array_left + i * UNIT_PITCH + 1.0
+first_unit = array_left + (COLUMN_PITCH - UNIT) / 2
+for i in range(columns):
+    left = first_unit + i * COLUMN_PITCH
+    box("topmetal2", left - 3.0, array_bottom + 1.0, left - 0.5, array_top + 1.5)
+    box("topmetal2", left + UNIT + 0.5, array_bottom - 1.5, left + UNIT + 3.0, array_top - 1.0)
+    for j, row in enumerate(CAPACITORS):
+        bottom = array_top - (j + 1) * ROW_PITCH + 1.0
         place(unit_cell, left, bottom)
-        for dx in (-1.0, 1.0):
-            square("topvia2", left + UNIT / 2 + dx, bottom + straps[net], 0.9)
-    box("topmetal2", z1_x - 2.0, bottom + straps["1"] - 2.0, array_left + array_width - 2.0, bottom + straps["1"] + 2.0)
-    box("topmetal2", array_left + 2.0, bottom + straps["2"] - 2.0, z2_x + 2.0, bottom + straps["2"] + 2.0)
-array_bottom = array_top - rows * UNIT_PITCH
-box("metal5", array_left + 0.4, array_bottom + 0.4, array_left + array_width - 0.4, array_top - 0.4)
+        if row[i] == "1":
+            box("topmetal2", left - 3.0, bottom + 9.0, left + 3.0, bottom + 19.0)
+            via_x = left + 1.6
+        else:
+            box("topmetal2", left + UNIT - 3.0, bottom + 9.0, left + UNIT + 3.0, bottom + 19.0)
+            via_x = left + UNIT - 1.6
+        for dy in (10.0, 14.0, 18.0):
+            square("topvia2", via_x, bottom + dy, 0.9)
+last_unit = first_unit + (columns - 1) * COLUMN_PITCH
+box("topmetal2", z1_x - 2.0, array_top + 1.5, last_unit - 0.5, array_top + 4.5)
+box("topmetal2", first_unit + UNIT + 0.5, array_bottom - 1.5, z2_x + 2.0, array_bottom - 4.5)
+box("metal5", first_unit - 0.6, array_bottom + 0.4, last_unit + UNIT + 0.6, array_top - 0.4)
 
 # Bottom plates reach the vss strap through one bridge a row, since Metal5 over 30 um wide needs slits.
 for j in range(rows):
-    middle = array_top - (j + 0.5) * UNIT_PITCH
-    box("metal5", vss_x, middle - 3.0, array_left + 1.0, middle + 3.0)
+    middle = array_top - (j + 0.5) * ROW_PITCH
+    box("metal5", vss_x, middle - 3.0, first_unit, middle + 3.0)
 
 # z1, z2 and vss from the channel down to the array
 for net, x, top_layer in (("z1", z1_x, "topmetal2"), ("z2", z2_x, "topmetal2"), ("vss", vss_x, "metal5")):
@@ -533,12 +545,13 @@ for net, x, top_layer in (("z1", z1_x, "topmetal2"), ("z2", z2_x, "topmetal2"), 
     square("via4", x, bus_y, 0.19)
     box("metal5", x - 1.5, bus_y - 1.5, x + 1.5, bus_y + 1.5)
     if top_layer == "metal5":
-        box("metal5", x - 2.0, bus_y, x + 2.0, array_bottom + UNIT_PITCH / 2 - 3.0)
+        box("metal5", x - 2.0, bus_y, x + 2.0, array_bottom + ROW_PITCH / 2 - 3.0)
         continue
     square("topvia1", x, bus_y, 0.42)
     box("topmetal1", x - 1.5, bus_y - 1.5, x + 1.5, bus_y + 1.5)
     square("topvia2", x, bus_y, 0.9)
-    box("topmetal2", x - 2.0, bus_y + 2.0, x + 2.0, array_bottom + 2.0)
+    end = array_top + 1.5 if net == "z1" else array_bottom - 4.5
+    box("topmetal2", x - 2.0, bus_y + 2.0, x + 2.0, end)
 
 # buses, and labels on them
 for net, (low, high) in spans.items():
