@@ -104,33 +104,37 @@ X2_PORTS = dict(zip("vdd vss p n z ref ol ib is vbp vcc vcp vcn".split(),
 # a list of lists an npn group (rows top to bottom), and "island Name" a PMOS in a well of its own.
 X1_LOWER = [
     "tap", "dummy Nt1", "Nz1", "Nt1", "Nt2", "Nz2", "dummy Nt1", "tap",
-    "Msp", "Msr", "Msn", "tap",
-    "Mkp", "Mkn", "Mka", "Mkb", "tap",
-    "dummy Ndd1", "Ndd1", "Ndo1", "Ndo2", "Ndd2", "dummy Ndd1", "tap",
-    "Nod", "Noo", "tap", "Rod", "tap", "Roo", "tap",
+    "Msp", "Msr", "Msn", "tap", "Mkp", "Mkn", "tap",
     [["Qpa", "Qna", "Qpb", "Qnb", "Qpc", "Qnc", "Qpd", "Qnd"],
      ["Qne", "Qpe", "Qnf", "Qpf", "Qng", "Qpg", "Qnh", "Qph"]],
+    "tap", "Nod", "Noo", "tap", "Rod", "tap", "Roo", "tap",
+    "dummy Ndd1", "Ndd1", "Ndo1", "Ndo2", "Ndd2", "dummy Ndd1", "tap",
+    "Mka", "Mkb", "tap",
     [["Qaa", "Qba"], ["Qbb", "Qab"]],
 ]
 X2_LOWER = [
     [["Qba", "Qaa"], ["Qab", "Qbb"]],
-    [["Qpa", "Qna", "Qnb", None, "Qpb", "Qpc", "Qnc"]],
-    "tap", "Msp", "Msr", "Msn", "tap",
-    "Mkp", "Mkn", "Mka", "Mkb", "tap",
-    "dummy Nt1", "Nz1", "Nt1", "Nt2", "Nz2", "dummy Nt1", "tap",
+    "tap", "Mkb", "Mka", "tap",
     "dummy Nld1", "Nld1", "Nlo1", "Nlo2", "Nld2", "dummy Nld1", "tap",
+    [["Qpa", "Qna", "Qnb", None, "Qpb", "Qpc", "Qnc"]],
+    "tap", "Mkp", "Mkn", "tap", "Msp", "Msr", "Msn", "tap",
+    "dummy Nt1", "Nz1", "Nt1", "Nt2", "Nz2", "dummy Nt1", "tap",
 ]
+
+# Upper rows: "apart" sends the rest of the row to the block's far end, over the devices it feeds.
 X1_UPPER = [
     "tap", "dummy Pp1", "Pz1", "Pn1", "Pp1", "Pt1", "dummy Pp1", "tap",
     "dummy Pp1", "Pz2", "Pn2", "Pp2", "Pt2", "dummy Pp1", "tap",
-    "dummy Pa", "Pob", "Pfb", "Pdb", "Pb", "Pa", "Pda", "Pfa", "Poa", "dummy Pa", "tap",
+    "apart",
+    "tap", "dummy Pa", "Pob", "Pfb", "Pdb", "Pb", "Pa", "Pda", "Pfa", "Poa", "dummy Pa", "tap",
 ]
 X2_UPPER = [
-    "island Mcp", "island Mcn",
+    "tap", "dummy Pa1", "Plb1", "Pb1", "Pa1", "Pla1", "dummy Pa1", "tap",
+    "dummy Pa2", "Plb2", "Pb2", "Pa2", "Pla2", "dummy Pa2", "tap",
+    "apart",
     "tap", "dummy Pp1", "Pz1", "Pn1", "Pp1", "Pt1", "dummy Pp1", "tap",
     "dummy Pp1", "Pz2", "Pn2", "Pp2", "Pt2", "dummy Pp1", "tap",
-    "dummy Pa1", "Plb1", "Pb1", "Pa1", "Pla1", "dummy Pa1", "tap",
-    "dummy Pa2", "Plb2", "Pb2", "Pa2", "Pla2", "dummy Pa2", "tap",
+    "island Mcp", "island Mcn",
 ]
 
 # C1 and C2 units, rows top to bottom, 1 for z1 and 2 for z2
@@ -378,9 +382,15 @@ def lower_row(block, devices, items, x):
     return x
 
 
-def upper_row(block, devices, items, x, base):
+def upper_row(block, devices, items, x, base, end):
     runs, start = [], None
-    for item in items:
+    for at, item in enumerate(items):
+        if item == "apart":
+            if start is not None:
+                runs.append((start, x - GAP))
+                start = None
+            x = end - upper_width(devices, items[at + 1:])
+            continue
         island = item.startswith("island")
         if not island and start is None:
             start = x
@@ -467,11 +477,9 @@ for index in range(max(len(X1_TRACKS), len(X2_TRACKS))):
     y += BUS_WIDTH + BUS_SPACE
 upper_base = y + 2.0
 
-# upper rows centred over their blocks
-x1_upper = (x1_end - upper_width(X1_DEVICES, X1_UPPER)) / 2
-upper_row("x1", X1_DEVICES, X1_UPPER, x1_upper, upper_base)
-x2_upper = x2_start + (x2_end - x2_start - upper_width(X2_DEVICES, X2_UPPER)) / 2
-upper_row("x2", X2_DEVICES, X2_UPPER, x2_upper, upper_base)
+# upper rows over their blocks
+upper_row("x1", X1_DEVICES, X1_UPPER, 0.0, upper_base, x1_end)
+upper_row("x2", X2_DEVICES, X2_UPPER, x2_start, upper_base, x2_end)
 
 # stubs from every terminal to its bus
 spans = {}
