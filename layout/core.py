@@ -194,32 +194,32 @@ def square(name, x, y, size):
     box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def place(cell, x, y, mirror=False):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, mirror, x, y)))
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
+def um(value):
+    return f"{value:g}u"
+
+
+# one variant of each PCell, made when first placed
 pcells = {}
 
 
 def pcell(name, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
         if pcells[key] is None:
             raise SystemExit(f"the PCell {name} is not in SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
     return pcells[key]
 
 
-def npn_cell():
-    library = db.Layout()
-    library.read(CELL_LIBRARY)
-    cell = layout.create_cell("npn13G2")
-    cell.copy_tree(library.cell("npn13G2"))
-    return cell
-
-
-def um(value):
-    return f"{value:g}u"
+# npn13G2 from the kit's cell library
+library = db.Layout()
+library.read(CELL_LIBRARY)
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(library.cell("npn13G2"))
 
 
 # Terminals: (net, x, y, side). A lower one goes up on Metal2 from Metal1 (or from Metal2, lower2),
@@ -290,8 +290,6 @@ def upper_tap(x, base, net="vdd"):
 
 # npn group: abutting cells, rows top to bottom, top ring edge at y=0
 def npn_group(block, devices, rows, x):
-    cell = npn_cell() if "npn" not in pcells else pcells["npn"]
-    pcells["npn"] = cell
     columns = max(len(row) for row in rows)
     px, py = NPN_PITCH
     for j, row in enumerate(rows):
@@ -300,7 +298,7 @@ def npn_group(block, devices, rows, x):
             if name is None:
                 empty_ring(cx, cy)
                 continue
-            place(cell, cx, cy)
+            place(npn, cx, cy)
             collector, base, emitter = (net_of(block, net) for net in devices[name][1].split())
             if j == 0:
                 # collector, emitter and base straight up
@@ -344,35 +342,36 @@ def empty_ring(cx, cy):
         box(name, cx + right - width, cy + bottom, cx + right, cy + top_edge)
 
 
-def size_of(devices, name):
-    kind, _, w, l = devices[name]
-    return kind, w, l
+def size(devices, name):
+    return devices[name][2:4]
 
 
-# lower row of one block, from x; returns the end
+def kind_of(devices, item):
+    if isinstance(item, list):
+        return "npn"
+    return "tap" if item == "tap" else devices[item.split()[-1]][0]
+
+
+# lower row of one block from x, returning its end
 def lower_row(block, devices, items, x):
     runs, start = [], None
     for item in items:
-        kind = "npn" if isinstance(item, list) else ("tap" if item == "tap" else devices[item.split()[-1]][0])
-        mos_like = kind in ("nmos", "tap")
-        if mos_like and start is None:
+        kind = kind_of(devices, item)
+        if kind in ("nmos", "tap") and start is None:
             start = x
-        if not mos_like and start is not None:
+        if kind in ("npn", "rppd") and start is not None:
             runs.append((start, x - GAP))
             start = None
         if kind == "npn":
             x += npn_group(block, devices, item, x + 1.0) + 2.0
-        elif item == "tap":
+        elif kind == "tap":
             x += lower_tap(x)
-        elif item.startswith("dummy"):
-            _, w, l = size_of(devices, item.split()[1])
-            x += lower_mos(block, ["vss", "vss", "vss"], w, l, x)
         elif kind == "rppd":
-            _, w, l = size_of(devices, item)
-            x += lower_resistor(block, devices[item][1].split(), w, l, x)
+            x += lower_resistor(block, devices[item][1].split(), *size(devices, item), x)
+        elif item.startswith("dummy"):
+            x += lower_mos(block, ["vss"] * 3, *size(devices, item.split()[1]), x)
         else:
-            _, w, l = size_of(devices, item)
-            x += lower_mos(block, devices[item][1].split(), w, l, x)
+            x += lower_mos(block, devices[item][1].split(), *size(devices, item), x)
         x += GAP
     if start is not None:
         runs.append((start, x - GAP))
@@ -382,43 +381,41 @@ def lower_row(block, devices, items, x):
     return x
 
 
+# PMOS in a well of its own, tied to its body net on the left
+def upper_island(block, devices, name, x, base):
+    _, nets, w, l = devices[name]
+    nets = nets.split()
+    tie = x + 1.5
+    upper_tap(tie, base, net_of(block, nets[3]))
+    x = tie + TAP_WIDTH + GAP
+    upper_mos(block, nets, w, l, x, base)
+    box("metal1", tie + 0.5, base + 0.05, x + 0.23, base + 0.35)
+    for name in ("nwell", "tgo"):
+        box(name, tie - 0.8, base - 1.3, x + l + 0.68 + 0.8, base + UPPER_HEIGHT + 0.8)
+    return x + l + 0.68 + 2.5
+
+
+# upper row of one block from x to end
 def upper_row(block, devices, items, x, base, end):
     runs, start = [], None
     for at, item in enumerate(items):
-        if item == "apart":
+        if item == "apart" or item.startswith("island"):
             if start is not None:
                 runs.append((start, x - GAP))
                 start = None
-            x = end - upper_width(devices, items[at + 1:])
+            if item == "apart":
+                x = end - upper_width(devices, items[at + 1:])
+            else:
+                x = upper_island(block, devices, item.split()[1], x, base)
             continue
-        island = item.startswith("island")
-        if not island and start is None:
+        if start is None:
             start = x
-        if island:
-            if start is not None:
-                runs.append((start, x - GAP))
-                start = None
-            name = item.split()[1]
-            _, nets, w, l = devices[name]
-            nets = nets.split()
-            x += 1.5
-            upper_tap(x, base, net_of(block, nets[3]))
-            tie = x
-            x += TAP_WIDTH + GAP
-            upper_mos(block, nets, w, l, x, base)
-            box("metal1", tie + 0.5, base + 0.05, x + 0.23, base + 0.35)
-            box("nwell", tie - 0.8, base - 1.3, x + l + 0.68 + 0.8, base + UPPER_HEIGHT + 0.8)
-            box("tgo", tie - 0.8, base - 1.3, x + l + 0.68 + 0.8, base + UPPER_HEIGHT + 0.8)
-            x += l + 0.68 + 2.5
-            continue
         if item == "tap":
             x += upper_tap(x, base)
         elif item.startswith("dummy"):
-            _, w, l = size_of(devices, item.split()[1])
-            x += upper_mos(block, ["vdd", "vdd", "vdd"], w, l, x, base)
+            x += upper_mos(block, ["vdd"] * 3, *size(devices, item.split()[1]), x, base)
         else:
-            _, w, l = size_of(devices, item)
-            x += upper_mos(block, devices[item][1].split(), w, l, x, base)
+            x += upper_mos(block, devices[item][1].split(), *size(devices, item), x, base)
         x += GAP
     if start is not None:
         runs.append((start, x - GAP))
@@ -437,7 +434,7 @@ def upper_width(devices, items):
         elif item.startswith("island"):
             width += 1.5 + TAP_WIDTH + GAP + devices[item.split()[1]][3] + 0.68 + 2.5
         else:
-            width += size_of(devices, item.split()[-1])[2] + 0.68 + GAP
+            width += size(devices, item.split()[-1])[1] + 0.68 + GAP
     return width
 
 
