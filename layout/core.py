@@ -104,10 +104,10 @@ X2_PORTS = dict(zip("vdd vss p n z ref ol ib is vbp vcc vcp vcn".split(),
 # a list of lists an npn group (rows top to bottom), and "island Name" a PMOS in a well of its own.
 X1_LOWER = [
     "tap", "dummy Nt1", "Nz1", "Nt1", "Nt2", "Nz2", "dummy Nt1", "tap",
-    "Msp", "Msr", "Msn", "tap", "Mkp", "Mkn", "tap",
+    "dummy Msr", "Msp", "Msr", "Msn", "dummy Msr", "tap", "Mkp", "Mkn", "tap",
     [["Qpa", "Qna", "Qpb", "Qnb", "Qpc", "Qnc", "Qpd", "Qnd"],
      ["Qne", "Qpe", "Qnf", "Qpf", "Qng", "Qpg", "Qnh", "Qph"]],
-    "tap", "Nod", "Noo", "tap", "Rod", "tap", "Roo", "tap",
+    "tap", "dummy Nod", "Nod", "Noo", "dummy Nod", "tap", "Rod", "tap", "Roo", "tap",
     "dummy Ndd1", "Ndd1", "Ndo1", "Ndo2", "Ndd2", "dummy Ndd1", "tap",
     "Mka", "Mkb", "tap",
     [["Qaa", "Qba"], ["Qbb", "Qab"]],
@@ -117,7 +117,7 @@ X2_LOWER = [
     "tap", "Mkb", "Mka", "tap",
     "dummy Nld1", "Nld1", "Nlo1", "Nlo2", "Nld2", "dummy Nld1", "tap",
     [["Qpa", "Qna", "Qnb", None, "Qpb", "Qpc", "Qnc"]],
-    "tap", "Mkp", "Mkn", "tap", "Msp", "Msr", "Msn", "tap",
+    "tap", "Mkp", "Mkn", "tap", "dummy Msr", "Msp", "Msr", "Msn", "dummy Msr", "tap",
     "dummy Nt1", "Nz1", "Nt1", "Nt2", "Nz2", "dummy Nt1", "tap",
 ]
 
@@ -456,6 +456,7 @@ def landing(x, y, direction):
 
 
 # place the two blocks side by side, quads in the middle
+print("placing the lower rows")
 x1_end = lower_row("x1", X1_DEVICES, X1_LOWER, 0.0)
 x2_start = x1_end + 2.0
 x2_end = lower_row("x2", X2_DEVICES, X2_LOWER, x2_start)
@@ -475,10 +476,12 @@ for index in range(max(len(X1_TRACKS), len(X2_TRACKS))):
 upper_base = y + 2.0
 
 # upper rows over their blocks
+print("placing the upper rows")
 upper_row("x1", X1_DEVICES, X1_UPPER, 0.0, upper_base, x1_end)
 upper_row("x2", X2_DEVICES, X2_UPPER, x2_start, upper_base, x2_end)
 
 # stubs from every terminal to its bus
+print(f"wiring {len(pins)} terminals to {len(tracks)} buses")
 spans = {}
 for net, x, y, side in pins:
     if net not in tracks:
@@ -508,6 +511,7 @@ for net in PORTS:
 # Each unit reaches a strap in the gap on its left (z1) or on its right (z2), so that no strap
 # runs over a unit of the other node and the two integrators barely couple.
 rows, columns = len(CAPACITORS), len(CAPACITORS[0])
+print(f"placing {rows * columns} capacitor units")
 array_width = columns * COLUMN_PITCH
 array_left = (x2_end - array_width) / 2
 array_top = -LOWER_HEIGHT - 12.0
@@ -568,4 +572,4 @@ for net in PORTS + PROBED:
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
-print(f"wrote {OUTPUT}: {len(pins)} terminals, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+print(f"wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
