@@ -57,15 +57,17 @@ end
 echo "startup_us = $&startup"
 
 * largest collector-emitter voltage of every npn through the power-up
+* The core is simulated as its flat extracted netlist, where x1/cp is the net x1_cp, and
+* signoff renames such probes only for a cell that the deck instantiates itself.
 let vce = vector(12)
-let vce[0] = vecmax(v(xdut.xcore.x1.cp) - v(inp))
-let vce[1] = vecmax(v(xdut.xcore.x1.cn) - v(inn))
-let vce[2] = vecmax(v(xdut.xcore.x1.ca) - v(xdut.ib13))
-let vce[3] = vecmax(v(xdut.xcore.x1.cb) - v(xdut.ib13))
-let vce[4] = vecmax(v(xdut.xcore.x2.cp) - v(xdut.isp))
-let vce[5] = vecmax(v(xdut.xcore.x2.cn) - v(xdut.isn))
-let vce[6] = vecmax(v(xdut.xcore.x2.ca) - v(xdut.ib23))
-let vce[7] = vecmax(v(xdut.xcore.x2.cb) - v(xdut.ib23))
+let vce[0] = vecmax(v(xdut.xcore.x1_cp) - v(inp))
+let vce[1] = vecmax(v(xdut.xcore.x1_cn) - v(inn))
+let vce[2] = vecmax(v(xdut.xcore.x1_ca) - v(xdut.ib13))
+let vce[3] = vecmax(v(xdut.xcore.x1_cb) - v(xdut.ib13))
+let vce[4] = vecmax(v(xdut.xcore.x2_cp) - v(xdut.isp))
+let vce[5] = vecmax(v(xdut.xcore.x2_cn) - v(xdut.isn))
+let vce[6] = vecmax(v(xdut.xcore.x2_ca) - v(xdut.ib23))
+let vce[7] = vecmax(v(xdut.xcore.x2_cb) - v(xdut.ib23))
 let vce[8] = vecmax(v(xdut.xbias.core1))
 let vce[9] = vecmax(v(xdut.xbias.diode8))
 let vce[10] = vecmax(v(xdut.xbias.collector) - v(xdut.xbias.emitter))

@@ -74,6 +74,21 @@ Set up and run the sign-off of the filter on a fresh machine:
 
     python3 -m pip install -r requirements.txt && make signoff
 
+## Layout
+
+The core (cccdta1, cccdta2, C1 and C2) is drawn by layout/core.py, a klayout.db script that places the kit's PCells and npn13G2 cells and draws every wire. `make gds` writes build/gds/core.gds, and `make doc/core_layout.png` draws the picture below from it. Its own configuration, signoff/core.toml, runs the kit's DRC, LVS against cells/core.sp and capacitance extraction, and holds f0 and Q of the core alone (benches/core.sp) at the three corners. Every row of signoff/galpilot.toml simulates the extracted core. While you draw, `signoff extract signoff/core.toml core` gives the LVS match in seconds.
+
+The two CCCDTAs share one channel of horizontal Metal3 buses, with their NMOS and npn13G2 devices below it and their PMOS devices above. Every terminal reaches its bus on its own vertical stub (Metal2 from below, Metal4 from above). The 48 capacitor units form one array in which C2 is placed symmetrically about the centre. Each unit reaches a TopMetal2 strap in the gap beside it, so that no strap runs over a unit of the other node.
+
+| Net | Where it is labelled |
+|---|---|
+| every port of core | on its Metal3 bus, at the left end of the channel |
+| z2, x1/cp, x1/cn, x1/ca, x1/cb, x2/cp, x2/cn, x2/ca, x2/cb | on its Metal3 bus, as text only |
+
+In the extracted netlist an inner net x1/cp is named x1_cp, so a bench probes it as v(xdut.xcore.x1_cp).
+
+![Drawn core](doc/core_layout.png)
+
 Set up and run the tests of the Python code:
 
     python3 -m pip install -r requirements.txt && make test
