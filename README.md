@@ -80,6 +80,8 @@ Set up and run the tests of the Python code:
 
 `bash .ci/run` does both and prints signoff/pending. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines.
 
+The crossings that the specification's ranges allow beyond the three corners are run outside CI, each block with its shortest bench, by `make crossings`. It takes about a quarter of an hour on three cores and rewrites doc/crossings.md with every figure and break.
+
 ## Contents
 
 | Folder | Holds |
@@ -89,7 +91,8 @@ Set up and run the tests of the Python code:
 | galpilot/ | the test-mode estimator and the measurements that the benches run after ngspice |
 | tests/ | pytest cases, and tests/faults/ with the planted fault |
 | signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | the design review and the design failures |
+| crossings/ | the configuration of the crossings, which adds corners to the sign-off configuration |
+| doc/ | the design review, the design failures and the crossings record |
 
 ## Test mode
 
