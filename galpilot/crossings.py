@@ -228,7 +228,7 @@ def write_document(path, config, out, corners, crossings, results, invocation, c
         "",
         "## Results",
         "",
-        netlist_text(results),
+        netlist_text(results) +
         f"They were made on {date} by `{invocation}` on commit {commit}, and each line gives the signoff command "
         "of its own run. A row's figure is its worst value over the conditions listed, as signoff judges it. "
         "This document is generated, so you should rerun the target rather than edit it.",
@@ -237,13 +237,14 @@ def write_document(path, config, out, corners, crossings, results, invocation, c
         "|---|---|---|---|---|---|---|",
     ]
     mixed = netlist_text(results).startswith("Figures marked")
+    limits = {row["name"]: row["limits"] for result in results for row in result["rows"] if row["limits"]}
     for result in results:
         for row in result["rows"]:
             figure = figure_text(row) + (f" ({row['spread']})" if row["spread"] else "")
             if row["schematic"] and mixed:
                 figure += " (schematic)"
             lines.append(f"| {result['corner']} | {row['name']} | {figure} | "
-                         f"{condition_text(row, result['corner'])} | {row['limits']} | {result_text(row)} | "
+                         f"{condition_text(row, result['corner'])} | {limits.get(row['name'], '')} | {result_text(row)} | "
                          f"`{result['command']}` |")
 
     found = breaks_of(results)
@@ -251,6 +252,7 @@ def write_document(path, config, out, corners, crossings, results, invocation, c
     if found:
         lines += ["Each of these crossings stops a block or misses a row:", ""]
         lines += [f"- {text}" for text in found]
+        lines += ["", "Each break stands in signoff/pending with its likely cause until it is mended."]
     else:
         lines += ["Every block works and meets every row at every crossing."]
     lines += ["", "You can rerun every crossing with `make crossings`, which rewrites this document. "
