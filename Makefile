@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all test gds signoff clean
+.PHONY: all test gds signoff crossings clean
 
 all: test gds
 
@@ -30,6 +30,11 @@ signoff: gds
 		echo "signoff run $$config"; \
 		signoff run $$config; \
 	done
+
+# every block's shortest bench at the crossings, written to doc/crossings.md
+# It is kept out of CI and make signoff. It fails when a crossing breaks, and writes the document all the same.
+crossings:
+	$(PYTHON) -m galpilot.crossings --config crossings/crossings.toml --document doc/crossings.md
 
 clean:
 	rm -rf build
