@@ -64,24 +64,24 @@ XMkb gb vcc cb vss sg13_hv_nmos w=24u l=1u
 * pair loads, 12 uA a side at code 4
 * Narrow and uncascoded: their noise reaches the output unfiltered, so their gm
 * is kept low, and a cascode on vcp has no room at these overdrives at code 15.
-XPa ga ga vdd vdd sg13_hv_pmos w=6u l=2u
-XPb gb gb vdd vdd sg13_hv_pmos w=6u l=2u
+XPa ga ga vdd vdd sg13_hv_pmos w=3u l=2u
+XPb gb gb vdd vdd sg13_hv_pmos w=3u l=2u
 
 * damping copy, 0.5 push-pull into od
-XPdb od gb vdd vdd sg13_hv_pmos w=3u l=2u
-XPda dd ga vdd vdd sg13_hv_pmos w=3u l=2u
+XPdb od gb vdd vdd sg13_hv_pmos w=1.5u l=2u
+XPda dd ga vdd vdd sg13_hv_pmos w=1.5u l=2u
 XNdd1 sdd dd vss vss sg13_hv_nmos w=6u l=1u
 XNdd2 dd vcn sdd vss sg13_hv_nmos w=6u l=1u
 XNdo1 sdo dd vss vss sg13_hv_nmos w=6u l=1u
 XNdo2 od vcn sdo vss sg13_hv_nmos w=6u l=1u
 
 * feed copies, 0.4 single-ended into the cccdta2 ports
-XPfa fp ga vdd vdd sg13_hv_pmos w=2.4u l=2u
-XPfb fn gb vdd vdd sg13_hv_pmos w=2.4u l=2u
+XPfa fp ga vdd vdd sg13_hv_pmos w=1.2u l=2u
+XPfb fn gb vdd vdd sg13_hv_pmos w=1.2u l=2u
 
 * output copy, 1.0 push-pull into op
-XPoa op ga vdd vdd sg13_hv_pmos w=6u l=2u
-XPob do gb vdd vdd sg13_hv_pmos w=6u l=2u
+XPoa op ga vdd vdd sg13_hv_pmos w=3u l=2u
+XPob do gb vdd vdd sg13_hv_pmos w=3u l=2u
 XNod do do sod vss sg13_hv_nmos w=12u l=1u
 XRod sod vss vss rppd w=0.5u l=36u b=0           ; 20 kOhm cuts this mirror's noise at the output
 XNoo op do soo vss sg13_hv_nmos w=12u l=1u
