@@ -25,6 +25,12 @@ XMsn n is vss vss sg13_hv_nmos w=6u l=4u
 XMcp vss vbp p p sg13_hv_pmos w=1u l=0.5u
 XMcn vss vbp n n sg13_hv_pmos w=1u l=0.5u
 
+* z clamp
+* Off in operation, with vcn at most a threshold above z. It stops the lossless
+* integrator node from falling towards ground while the simulator searches for the
+* operating point, where the slow corner's solution was otherwise not found.
+XMzc vdd vcn z vss sg13_hv_nmos w=1u l=1u
+
 * port collector cascodes
 XMkp gp vcc cp vss sg13_hv_nmos w=6u l=1u
 XMkn gn vcc cn vss sg13_hv_nmos w=6u l=1u
