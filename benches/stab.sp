@@ -1,4 +1,4 @@
-* Bias loop phase margin
+* Bias loop phase margins
 
 .include cells/galpilot.sp
 .include benches/fixture.sp
@@ -16,11 +16,14 @@ Vtout tout toutl 0
 
 * loop break at the gate of the drive transistor
 * The cell's drive transistor is scaled off below and this copy, sized from it, takes its place.
-* Its gate reaches the amplifier output through 1 MH for DC and the test signal through 1 F.
+* A series voltage source into its gate injects the test signal. A break of 1 MH and 1 F
+* left the operating point with no solution at some crossings.
 XMbreak xdut.xbias.pgate gate 0 0 sg13_hv_nmos w=1u l=1u
-Lbreak xdut.xbias.amp gate 1e6
-Cbreak gate inject 1
-Vinject inject 0 dc 0 ac 1
+Vinject gate xdut.xbias.amp dc 0 ac 1
+
+* loop break at the gate of the vbp follower, the same way
+XMfbreak vdd fgate xdut.vbp 0 sg13_hv_nmos w=1u l=1u
+Vfinject fgate xdut.vcc dc 0 ac 0
 
 * VT ln 8 at the run's temperature
 Bvt vtln8 0 V = 8.617333e-5*(temper+273.15)*ln(8)
@@ -32,11 +35,21 @@ let l = @n.xdut.xbias.xmdrive.nsg13_hv_nmos[l]
 alter @n.xmbreak.nsg13_hv_nmos[w] = w
 alter @n.xmbreak.nsg13_hv_nmos[l] = l
 alter @n.xdut.xbias.xmdrive.nsg13_hv_nmos[mult] = 1e-9
+let w = @n.xdut.xbias.xmf.nsg13_hv_nmos[w]
+let l = @n.xdut.xbias.xmf.nsg13_hv_nmos[l]
+alter @n.xmfbreak.nsg13_hv_nmos[w] = w
+alter @n.xmfbreak.nsg13_hv_nmos[l] = l
+alter @n.xdut.xbias.xmf.nsg13_hv_nmos[mult] = 1e-9
 op
 * a dead core (PTAT drop far from VT ln 8) gives no margin
 let drop = v(xdut.xbias.core8) - v(xdut.xbias.diode8)
 let ratio = drop/v(vtln8)
 set ratio = "$&ratio"
+* a vbp line whose npn carries no current gives no margin either
+let vre = v(xdut.xbias.emitter)
+set vre = "$&vre"
+
+* PTAT loop
 ac dec 50 10 1g
 let loop = -v(xdut.xbias.amp)/v(gate)
 let mag = db(loop)
@@ -50,12 +63,35 @@ if k > 0
   let fc = frequency[k-1] + a*(frequency[k] - frequency[k-1])
   let pm = 180 + lag
   let dc = mag[0]
-  echo "loop gain $&dc dB at 10 Hz, crossover at $&fc Hz"
+  echo "PTAT loop gain $&dc dB at 10 Hz, crossover at $&fc Hz"
 end
 if abs($ratio - 1) > 0.1
   echo "operating point does not conduct"
   let pm = 0
 end
 echo "pm_deg = $&pm"
+
+* vbp line loop, injected at the follower instead
+alter @vinject[acmag] = 0
+alter @vfinject[acmag] = 1
+ac dec 50 10 1g
+let loop = -v(xdut.vcc)/v(fgate)
+let mag = db(loop)
+let phase = 180/pi*cph(loop)
+let k = floor(mean(mag gt 0)*length(mag) + 0.5)
+let pm = 0
+if k > 0
+  let a = mag[k-1]/(mag[k-1] - mag[k])
+  let lag = phase[k-1] + a*(phase[k] - phase[k-1])
+  let fc = frequency[k-1] + a*(frequency[k] - frequency[k-1])
+  let pm = 180 + lag
+  let dc = mag[0]
+  echo "vbp loop gain $&dc dB at 10 Hz, crossover at $&fc Hz"
+end
+if $vre < 0.2
+  echo "vbp line npn does not conduct"
+  let pm = 0
+end
+echo "vbp_pm_deg = $&pm"
 .endc
 .end
