@@ -1,9 +1,10 @@
-* Test-mode ringing at code 4
+* Test-mode ringing
 
 .include cells/galpilot.sp
 .include benches/fixture.sp
 
 .param code=4 tedge=4u
+.csparam code={code} tedge={tedge}
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -27,16 +28,18 @@ let g3 = gmax/sqrt(2)
 meas ac flo when g=g3 rise=1
 meas ac fhi when g=g3 fall=1
 let f0_ac_mhz = sqrt(flo*fhi)/1e6
-let period_s = 6e-6/(2+4)
+let period_s = 6e-6/(2+code)
 echo "f0_ac_mhz = $&f0_ac_mhz"
 print f0_ac_mhz period_s > testmode.txt
 
 * step into z1 at the TEST edge, record three nominal periods of TOUT
-tran 1n 7u 3.9u 1n
+let tstop = tedge + 3*period_s
+let tstart = tedge - 0.1u
+tran 1n $&tstop $&tstart 1n
 let v0 = v(toutl)[0]
 set vbefore = "$&v0"
 linearize v(toutl)
-let tshift = time - 4u
+let tshift = time - tedge
 let vtout = v(toutl) - $vbefore
 setscale tshift
 wrdata tout.txt vtout
