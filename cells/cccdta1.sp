@@ -67,9 +67,9 @@ XMkb gb vcc cb vss sg13_hv_nmos w=24u l=1u
 XPa ga ga vdd vdd sg13_hv_pmos w=3u l=2u
 XPb gb gb vdd vdd sg13_hv_pmos w=3u l=2u
 
-* damping copy, 0.5 push-pull into od
-XPdb od gb vdd vdd sg13_hv_pmos w=1.5u l=2u
-XPda dd ga vdd vdd sg13_hv_pmos w=1.5u l=2u
+* damping copy, 0.53 push-pull into od, which centres Q on 1 with the core extracted
+XPdb od gb vdd vdd sg13_hv_pmos w=1.6u l=2u
+XPda dd ga vdd vdd sg13_hv_pmos w=1.6u l=2u
 XNdd1 sdd dd vss vss sg13_hv_nmos w=6u l=1u
 XNdd2 dd vcn sdd vss sg13_hv_nmos w=6u l=1u
 XNdo1 sdo dd vss vss sg13_hv_nmos w=6u l=1u
