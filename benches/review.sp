@@ -14,10 +14,6 @@ xfix vdd vddd 0 vd test fixp fixn vcmi outl toutl code0 code1 code2 code3 testpi
 Vout out outl 0
 Vtout tout toutl 0
 
-* The integrator nodes float on their loops, so the operating point is
-* started near vref.
-.nodeset v(xdut.z1)=1.15 v(xdut.xcore.z2)=1.15
-
 * source resistance changed around the fixture's 1 kOhm: a bypass across it
 * for none, an ideal resistor in series for 2 kOhm, 1 Ohm standing for nothing
 Rbp xfix.sp fixp 1e12
@@ -64,20 +60,6 @@ foreach case 1 2 3 4
   echo "case{$case}_q = $&q"
   echo "case{$case}_gain_db = $&gdb"
 end
-
-* port collector currents at code 15, read in their cascodes
-alterparam iload=0
-alterparam code=15
-reset
-op
-let ic_p1 = @n.xdut.xcore.x1.xmkp.nsg13_hv_nmos[ids]*1e6
-let ic_n1 = @n.xdut.xcore.x1.xmkn.nsg13_hv_nmos[ids]*1e6
-let ic_p2 = @n.xdut.xcore.x2.xmkp.nsg13_hv_nmos[ids]*1e6
-let ic_n2 = @n.xdut.xcore.x2.xmkn.nsg13_hv_nmos[ids]*1e6
-echo "code15_ic_p1_ua = $&ic_p1"
-echo "code15_ic_n1_ua = $&ic_n1"
-echo "code15_ic_p2_ua = $&ic_p2"
-echo "code15_ic_n2_ua = $&ic_n2"
 .endc
 
 .end
