@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the review showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Figures in the failing cases are from the hand calculation of the review. All others are from schematic runs: a figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 21 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model, and its finding on the model is taken up with the model. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - Damping and loop copies fed into p1 and n1, which the 1 kOhm source also drives, so f0 and Q followed the driver's impedance (0.48 MHz and Q = 2.06 at code 4).
      - blocks f0, Q, THD, DR, pilot, test rows
      - p1 and n1 carry the input alone. Damping and loop are push-pull copies summed at z1, and the feed pair drives the undriven ports of cccdta2.
-     - Review bench with source resistances of 0, 1 and 2 kOhm. At tt f0 is 0.9648 MHz and Q is 1.0497 in all three, and at fast 1.1818 MHz and 1.0638 (moves under 0.01 percent). At slow the deck's operating point did not converge, so no figure was taken there.
+     - Review bench with source resistances of 0, 1 and 2 kOhm, extracted core. f0 is 0.7945, 0.9534 and 1.1631 MHz and Q is 0.9866, 0.9951 and 1.0077 at slow, tt and fast, the same in all three cases within 0.002 percent.
    * - 2
      - Single-ended copies put code-scaled DC into fixed PTAT port sinks, which cut the cccdta2 port npn off from about code 10.
      - blocks f0_code15, q_code15
@@ -41,7 +41,7 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - VCMI is a bare replica port, so a 1 uA load moves it by 18 mV.
      - degrades the gain
      - VCMI is sense only, at most 0.1 uA and 10 pF, and the benches load it with 10 pF. The replica runs at 1 uA, so its output resistance is about 26 kOhm.
-     - Review bench with 0.1 uA drawn from VCMI: the gain at f0 rises by 0.47 dB at tt and 0.36 dB at fast, within 0.5 dB, and f0 moves by 0.01 percent. Slow was not run (see finding 1).
+     - Review bench with 0.1 uA drawn from VCMI, extracted core: the gain at f0 rises by 0.47 dB at tt and 0.36 dB at fast, within 0.5 dB, but by 0.60 dB at slow, which is open in the pending list. f0 moves by under 0.01 percent at every corner.
    * - 7
      - The corner shifts of +22 and -17 percent leave little margin at fast when typical is centred near 0.98 MHz.
      - degrades f0_code4
@@ -77,3 +77,43 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - detunes codes 0 and 1
      - The pin table allows 2 mV of differential DC at the input.
      - Own row input_offset: f0 at codes 0 and 1 moves by at most 1.95, 2.77 and 1.37 percent at tt, slow and fast with 2 mV of either sign, against 3 percent.
+   * - 14
+     - Dynamic range at the slow corner was 40.04 dB against 40, a margin that extraction or a solver tolerance could take away. More IB13 lowers only the OTA1 pair's share of the noise and the supply current had 2.4 uA left.
+     - degrades dr at slow
+     - The noise was split per source at slow and each lever tried (design failure notes, dynamic range). The OTA1 loads and copies run at half width, and the damping copy is 0.53, which centres Q on 1.
+     - Row dr: 40.69 dB at slow with the core extracted (dr bench), with 20.67 mV at -40 dB THD and 190.9 uV of noise. Row idd: 148.4 uA at tt (idd bench).
+   * - 15
+     - The operating point at the slow corner failed in some decks, the review deck among them, so a mismatch sample or a crossing could void a row.
+     - blocks rows at slow
+     - The cause was the lossless integrator node z2, which the solver let fall towards ground. A clamp from VDD with its gate on vcn holds it, off in operation. No bench uses a .nodeset.
+     - Review bench at slow, tt and fast (finding 1). Every mismatch sample of the rows q_mismatch, f0_code0_mismatch and f0_code15_mismatch in the signoff run, and every crossing in the crossings record.
+   * - 16
+     - The vbp line (follower, Qb and Mc, with Cx as its dominant pole) is a feedback loop with no stability figure.
+     - hides an oscillation
+     - The stab bench breaks this loop too, at the follower's gate, and prints its phase margin.
+     - Own row vbp_pm: 89.4 deg at slow and 89.2 deg at tt (stab bench), at least 45 deg at every corner in the signoff run.
+   * - 17
+     - The test-mode row ran at code 4 only, and the testmode deck's nominal period was written for code 4.
+     - hides a test-mode error at the code edges
+     - The deck takes the nominal period and the record length from the code.
+     - Own row test_f0_edges at codes 0 and 15: 0.40 and 0.91 percent at tt (testmode bench), at most 3 percent at every corner in the signoff run.
+   * - 18
+     - Mismatch was run on Q only, while the first cut's f0 at code 0 spread from 0.13 to 0.38 MHz.
+     - hides a yield loss at codes 0 and 15
+     - Own rows on f0 at codes 0 and 15 over the 30 samples that q_mismatch runs.
+     - Own rows f0_code0_mismatch and f0_code15_mismatch in the signoff run.
+   * - 19
+     - More IB13 was assumed to buy dynamic range in proportion, while the OTA1 pair holds only part of the noise at slow.
+     - blocks the planned margin
+     - The split showed that 80 percent of the input-referred noise lies above 5 MHz, where the OTA1 pair and its output path dominate, so the levers were budgeted from it (finding 14).
+     - The split and each attempt in the design failure notes.
+   * - 20
+     - Under a layout fault only nets labelled in the top cell can be probed, and the benches probe z2 and the inner collectors, so a layout fault aimed at a row would void the run.
+     - hides the layout fault
+     - z2 and the port and pair collectors carry text labels in the top cell, not pins. The planted layout fault wires one C2 unit's top plate to z1, which LVS sees.
+     - The fault core_c2_unit in the signoff run of signoff/core.toml fails LVS (33 and 15 units against 32 and 16).
+   * - 21
+     - Removing every estimated wire load from the core would leave the nets between blocks (isp, isn, iout, z1 to the test block, inp, inn), whose wiring is not drawn, with none.
+     - breaks the rule on estimated wire loads
+     - Only nets inside the core lose their estimates. The loads between blocks are in cells/galpilot.sp (20 fF on z1, isp, isn, inp and inn, 30 fF on iout).
+     - Read in cells/galpilot.sp. The rows of the signoff run simulate the extracted core with these loads around it.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first schematic of galpilot was built, with its cause and the fix now in the design. Every figure is from the schematic, at the typical corner unless a corner is named, from the run named beside it. A private run is a deck made while the block was designed and not kept in the project.
+Each entry is a failure met while galpilot was built, with its cause and the fix now in the design. Every figure is from the schematic unless it is marked as extracted (the drawn core with its extracted capacitance), at the typical corner unless a corner is named, from the run named beside it. A private run is a deck made while the block was designed and not kept in the project.
 
 ## Bias start-up oscillated
 The first start-up device pulled the PMOS gate line of the PTAT core down. That also removed the tail current of the error amplifier, and the loop relaxation-oscillated with a period of about 8 us (startup bench). The start-up follower now lifts the amplifier output instead, and the gate line is left to the amplifier.
@@ -30,7 +30,29 @@ In the first mismatch run, f0 at code 0 ranged from 0.13 to 0.38 MHz, and two of
 The step source was first switched at its cascode gate, which a transmission gate connected to vcn while a pull-down released it. For a moment both conducted and shorted vcn to VSS, and vcn fell from 1.22 to 0.65 V. Every wide-swing NMOS cascode of the core then disturbed z1, and the ringing read 37 percent low (testmode bench). The switch now sits under the mirror device, and the cascode gate stays on vcn.
 
 ## Dynamic range at the slow corner
-The first complete sign-off run gave 39.6 dB at the slow corner. The noise analysis of the dr bench there put 46 percent of the output noise power in the OTA1 pair and 31 percent in its PMOS loads and output copies. Those PMOS devices went from w=12u l=1u with cascodes to w=6u l=2u without, which lowered their gm. In the sign-off run of the current design the slow figure is 40.04 dB, which meets the limit by 0.04 dB only.
+The first complete sign-off run gave 39.6 dB at the slow corner. The noise analysis of the dr bench there put 46 percent of the output noise power in the OTA1 pair and 31 percent in its PMOS loads and output copies. Those PMOS devices went from w=12u l=1u with cascodes to w=6u l=2u without, which lowered their gm, and the sign-off run of that design gave 40.04 dB.
+
+That margin was too thin to survive extraction, so the noise was split per source at the slow corner (private .noise run of the dr bench's deck, schematic, per-device contributions). Of the output noise power from 0.1 to 10 MHz, the OTA1 pair holds 23 percent, its PMOS loads and copies 14 percent, its differencer 12 percent, its damping mirror 5 percent and its output rppd 3 percent. cccdta2 holds 22 percent, the dac's port sinks of cccdta2 6.5 percent, the bench's own resistors 4.4 percent, and the bias and dac overhead under 1.5 percent. The input-referred spectrum shows where it counts. 80 percent of the integrated input-referred power lies above 5 MHz, where the filter's gain falls with frequency and the sources that reach the output unfiltered dominate. From 3 to 10 MHz the OTA1 pair holds 44 percent, its loads and output copies 27 percent, the output rppd 7 percent and the load resistor 6 percent.
+
+The levers were then weighed against the supply current. Of the 19.6 uA of bias and dac current at tt, only about 3 uA is not needed for a function, so spending it on IB13 would gain under 0.1 dB and would also need new copy ratios and capacitors. The levers tried are below, each at the slow corner with code 4.
+
+| Attempt | Result | Source and run |
+|---|---|---|
+| PMOS loads and copies of OTA1 at half width (W/L 3 to 1.5) | 40.52 dB, noise 193.2 to 187.9 uV, -40 dB amplitude 19.42 to 19.94 mV. With the core extracted, 40.13 dB. Kept. | schematic and extracted, dr bench (`signoff sim ... dr --corner slow`) |
+| The same loads at a quarter (w=3u l=4u), or l=3u | Noise 0.41 dB lower, but at code 15 the loads leave the OTA1 cascodes no headroom and the operating point was not found. With the core extracted, l=3u gave 188.1 uV and a THD of -38.7 dB at 20 mV, so 39.9 dB. Rejected. | schematic, private noise runs; extracted, private THD run at 20 mV |
+| z2 to z1 swing ratio moved by the feed and loop copy ratios, -33 to +20 percent | Every move raised the THD. z2 swing 1.5 times lower gave 38.3 dB, 1.2 times higher 38.6 dB, 5 percent higher 40.24 dB. The drawn ratio sits at the point where the two pairs' third-order terms cancel best. Rejected. | extracted, private THD runs at 20 mV |
+| Damping copy from 0.5 to 0.53 | Q at code 4 falls from 1.053 to 0.987, so z1 swings less at f0 for the same input, while the noise above f0, which the damping does not set, stays the same. 40.69 dB, noise 190.9 uV, amplitude 20.67 mV. Supply current at tt 148.4 uA. Kept. | extracted, dr and idd benches |
+
+Extraction itself cost 0.4 dB, almost all of it THD. With the capacitance of the nets inside cccdta2 removed from the extracted netlist the figure rose by 0.3 dB (private THD run), so the capacitance there moves the cancellation of the third-order terms.
 
 ## Operating point at the slow corner
-The operating point of the whole circuit at the slow corner converges or fails with small changes to a deck, such as an extra resistor or a .nodeset, and a failed one ends the run. The row benches converge as they stand. The design review deck does not converge at the slow corner, so its cases are recorded at tt and fast only. A robust start for the operating point is still open.
+The operating point of the whole circuit at the slow corner converged or failed with small changes to a deck, and the design review deck did not converge there at all. Private runs of the dr bench's deck at slow showed the cause. With z2 forced by a source anywhere from 0 to 0.9 V, every other node settled to the same state, so there is no second solution. With a .nodeset of z2 at 1.14 V the operating point converged, and with one at 0 or 0.3 V it failed. z2 is the node of the lossless integrator, with no DC path of its own, and while the simulator searched it fell towards ground, where Newton's steps on it ran away. An sg13_hv_nmos clamp from VDD with its gate on vcn now holds z2 above about vcn minus one threshold. It is off in operation (2 fA at fast). With it, the review deck converges at all three corners and no .nodeset is left in any bench. Some private variants of the core (a feed ratio 5 percent lower, for one) still did not converge at slow, so the margin is not large, and every sizing change is checked with the ac, dr and review benches at the slow corner.
+
+## Level shifter floated mid-rail at power-up
+A 1 ms ramp to 3.6 V at -20 C stopped with "timestep too small" at 600 us (startup bench at the crossing of ss MOS with bcs passives, and at slow with 3.6 V). While VDDD is below the NMOS threshold, neither input device of a level shifter conducts, and the latch floated with the TEST output between 0.3 and 1.4 V. It flipped once VDDD arrived, which disturbed vcp and stalled the run. Making one PMOS of the latch wider did not help, since the floating node still settled on the wrong side. Two small MIM capacitors now tie x to VDD and xb to VSS, so the latch comes up with its output low, and TEST stays low through the ramp (private run of the startup deck at slow and 3.6 V).
+
+## Slow ramps stalled the HBT models
+With the level shifter mended, the same 1 ms ramp stalled at 673 us on the npn of the vbp line, with every waveform smooth. The steps of the startup bench through a slow ramp are now limited to 20 ns instead of 50 ns, and the run completes (private run, then the own row startup_cold_3v6).
+
+## Loop break of the bias stability bench
+At the crossing of ss MOS with bcs passives at 3.0 V, the operating point of the stab bench did not converge with its loop break of 1 MH and 1 F, while every other bench did. The break is now a 0 V series source at the gate of the copied drive transistor, which gives 84.1 degrees at slow against 83.4 degrees with the old break (stab bench).
