@@ -100,6 +100,27 @@ def run_fault(summary):
     return ""
 
 
+def schematic_blocks(text):
+    """Return the blocks that a run simulated from their schematics, as its last line names them.
+
+    signoff words a row as met "on the schematic" even where a block is extracted,
+    so the source of the figures is read from this line instead.
+    """
+    for line in text.splitlines():
+        if line.strip().startswith(END_LINE):
+            match = re.search(r"Schematic of (?P<blocks>[^;]+);", line)
+            if not match:
+                raise CrossingError(f"unread last line: {line.strip()!r}")
+            blocks = match["blocks"]
+            shortened = re.search(r" and \d+ more$", blocks)
+            names = [block.strip() for block in blocks[:shortened.start()].split(",")] if shortened else \
+                [block.strip() for block in blocks.split(",")]
+            if shortened and "core" not in names:
+                raise CrossingError(f"the last line does not say how the core was simulated: {line.strip()!r}")
+            return names
+    raise CrossingError(f"no line '{END_LINE}': the run did not finish")
+
+
 def load_corners(config):
     """Return every corner that a configuration and its includes define."""
     corners = {}
@@ -146,6 +167,7 @@ def run_one(config, corner, bench, extra, out):
         raise CrossingError(f"{text} stopped with exit {done.returncode}, see {log}")
     try:
         runs, rows = parse(done.stdout)
+        blocks = schematic_blocks(done.stdout)
     except CrossingError as error:
         raise CrossingError(f"{text}: {error}, see {log}") from None
 
@@ -154,7 +176,7 @@ def run_one(config, corner, bench, extra, out):
         raise CrossingError(f"{text} exited {done.returncode} against its own rows, see {log}")
     progress(f"done {corner} {bench}: " + ", ".join(f"{row['name']} {row['status']}" for row in rows))
     return {"corner": corner, "bench": bench, "command": text, "log": log,
-            "runs": runs, "rows": rows}
+            "runs": runs, "rows": rows, "schematic_blocks": blocks}
 
 
 def figure_text(row):
@@ -191,6 +213,10 @@ def breaks_of(results):
 
 
 def netlist_text(results):
+    if all("schematic_blocks" in result for result in results):
+        if any("core" in result["schematic_blocks"] for result in results):
+            return "The figures are from the schematic of every block, the core included. "
+        return "The figures are from the whole circuit with the core extracted from its layout and the other blocks as schematics. "
     measured = [row["schematic"] for result in results for row in result["rows"] if row["value"] is not None]
     if all(measured):
         return "The figures are from the schematic, since no block is simulated from its extracted layout yet. "

@@ -102,3 +102,21 @@ def test_netlist_of_the_figures_is_named():
     assert "from the schematic" in crossings.netlist_text([result])
     rows[0]["schematic"] = False
     assert "marked (schematic)" in crossings.netlist_text([result])
+
+
+def test_schematic_blocks_read_from_the_last_line():
+    print("reading the blocks of an extracted-core run and of a schematic run")
+    extracted = "Not a sign-off. Schematic of lshift, bias, dac, testblk, sg13g2_buf_1; runs in build/x\n"
+    assert crossings.schematic_blocks(extracted) == ["lshift", "bias", "dac", "testblk", "sg13g2_buf_1"]
+    result = {"rows": [], "schematic_blocks": ["lshift", "bias"]}
+    assert "core extracted" in crossings.netlist_text([result])
+    result["schematic_blocks"].append("core")
+    assert "core included" in crossings.netlist_text([result])
+
+
+def test_schematic_blocks_fail_on_a_shortened_or_missing_line():
+    print("reading a last line that names too few blocks, and output with no last line")
+    with pytest.raises(crossings.CrossingError):
+        crossings.schematic_blocks("Not a sign-off. Schematic of lshift, bias and 3 more; runs in build/x\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.schematic_blocks("row dr, met on the schematic: 40 dB (at least 40) at slow\n")
