@@ -6,7 +6,7 @@
 .param ramp_us=10 code=4
 .csparam ramp = {ramp_us*1u}
 .csparam tstop = {ramp_us*1u + 100u}
-.csparam tmax = {min(ramp_us*0.5n, 20n)}
+.csparam tmax = {min(ramp_us*0.5n, 10n)}
 
 * supplies ramped together, held at the corner's values for the operating point
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
@@ -40,9 +40,9 @@ let lo = 0.95*target
 let hi = 1.05*target
 set lo = "$&lo"
 set hi = "$&hi"
-* Steps stay under 5 ns through a 10 us ramp and 20 ns through a slow one:
-* longer ones stall the HBT models while the integrators slew up from zero, and
-* 50 ns stalled a 1 ms ramp at 3.6 V and -20 C with every waveform smooth.
+* Steps stay under 5 ns through a 10 us ramp and 10 ns through a slow one:
+* longer ones stall the HBT models while the integrators slew up from zero, or
+* while a level shifter flips as vddd passes its threshold during a 1 ms ramp.
 tran 0.1u $&tstop 0 $&tmax
 let drop = v(xdut.xbias.core8) - v(xdut.xbias.diode8)
 let outside = (drop lt $lo) + (drop gt $hi)

@@ -51,8 +51,8 @@ The operating point of the whole circuit at the slow corner converged or failed 
 ## Level shifter floated mid-rail at power-up
 A 1 ms ramp to 3.6 V at -20 C stopped with "timestep too small" at 600 us (startup bench at the crossing of ss MOS with bcs passives, and at slow with 3.6 V). While VDDD is below the NMOS threshold, neither input device of a level shifter conducts, and the latch floated with the TEST output between 0.3 and 1.4 V. It flipped once VDDD arrived, which disturbed vcp and stalled the run. Making one PMOS of the latch wider did not help, since the floating node still settled on the wrong side. Two small MIM capacitors now tie x to VDD and xb to VSS, so the latch comes up with its output low, and TEST stays low through the ramp (private run of the startup deck at slow and 3.6 V).
 
-## Slow ramps stalled the HBT models
-With the level shifter mended, the same 1 ms ramp stalled at 673 us on the npn of the vbp line, with every waveform smooth. The steps of the startup bench through a slow ramp are now limited to 20 ns instead of 50 ns, and the run completes (private run, then the own row startup_cold_3v6).
+## Slow ramps stalled the simulator
+With the level shifter mended, 1 ms ramps still stopped with "timestep too small", at 673 us at slow and 3.6 V and at 502.7 us at tt, always on an npn13G2 of the bias or the core. Gear or trapezoidal integration and a reltol of 1e-3 or 1e-4 all stopped at the same instant at tt. The saved waveforms showed the event: the level shifter of CODE2, whose input is high at code 4, flipped there as VDDD passed 0.60 V and switched the dac's leg on. The steps of the startup bench through a slow ramp were limited to 50 ns. They are now limited to 10 ns, and the tt run then completes with a start-up time of 0 us (private runs of the startup deck at tt, 1 ms ramp, with 20 ns and 10 ns). 20 ns was not enough.
 
 ## Loop break of the bias stability bench
 At the crossing of ss MOS with bcs passives at 3.0 V, the operating point of the stab bench did not converge with its loop break of 1 MH and 1 F, while every other bench did. The break is now a 0 V series source at the gate of the copied drive transistor, which gives 84.1 degrees at slow against 83.4 degrees with the old break (stab bench).
