@@ -26,31 +26,44 @@ INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
 
 ## Results
 
-The figures below are from the schematic (no layout is drawn yet), from the run of `signoff run signoff/galpilot.toml` on this commit, at the three corners of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). They are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md.
+Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the run of `signoff run signoff/galpilot.toml` on this commit. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| f0 at code 0 | at most 0.5 MHz | 0.322 MHz | 0.268 MHz | 0.397 MHz |
-| f0 at code 4 | 0.75 to 1.25 MHz | 0.965 MHz | 0.801 MHz | 1.182 MHz |
-| f0 at code 15 | at least 2.0 MHz | 2.703 MHz | 2.239 MHz | 3.309 MHz |
-| Q at code 4 | 0.8 to 1.25 | 1.050 | 1.041 | 1.064 |
-| Q at code 4, 30 mismatch samples at tt | 0.8 to 1.25 | 1.000 to 1.132 | | |
-| Q at code 15 | at most 2.0 | 1.194 | 1.161 | 1.248 |
-| THD, 10 mV peak at f0, code 4 | at most -40 dB | -52.4 dB | -51.0 dB | -53.5 dB |
-| Dynamic range, code 4 | at least 40 dB | 42.3 dB | 40.04 dB | 44.4 dB |
-| Input amplitude at -40 dB THD (peak) | | 22.6 mV | 19.4 mV | 26.2 mV |
-| Input-referred noise, 0.1 to 10 MHz (RMS) | | 173 uV | 193 uV | 159 uV |
-| Supply current, code 4, test mode off | at most 150 uA | 147.6 uA | | |
-| Test-mode f0 error | at most 3 % | 0.91 % | 1.20 % | 0.67 % |
-| Pilot rejection from power-up | at least 12 dB | 18.8 dB | 15.3 dB | 19.0 dB |
-| Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | 0 us | 0 us | 0 us |
-| Bias loop phase margin | at least 45 deg | 82.3 deg | 83.4 deg | 81.1 deg |
-| Model against extracted core, f0 | at most 3 % | not built yet | | |
-| Stretch: dynamic range | at least 50 dB | 42.3 dB (missed) | 40.04 dB (missed) | 44.4 dB (missed) |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| f0 at code 0 | at most 0.5 MHz | 0.319 MHz | 0.266 MHz | 0.391 MHz | extracted core |
+| f0 at code 4 | 0.75 to 1.25 MHz | 0.953 MHz | 0.794 MHz | 1.163 MHz | extracted core |
+| f0 at code 15 | at least 2.0 MHz | 2.648 MHz | 2.203 MHz | 3.225 MHz | extracted core |
+| Q at code 4 | 0.8 to 1.25 | 0.995 | 0.987 | 1.008 | extracted core |
+| Q at code 4, 30 mismatch samples at tt | 0.8 to 1.25 | 0.951 to 1.049 | | | extracted core |
+| f0 at code 0, 30 mismatch samples at tt (own row) | at most 0.5 MHz | 0.258 to 0.374 MHz | | | extracted core |
+| f0 at code 15, 30 mismatch samples at tt (own row) | at least 2.0 MHz | 2.287 to 3.052 MHz | | | extracted core |
+| Q at code 15 | at most 2.0 | 1.166 | 1.134 | 1.221 | extracted core |
+| THD, 10 mV peak at f0, code 4 | at most -40 dB | -52.8 dB | -51.4 dB | -54.0 dB | extracted core |
+| Dynamic range, code 4 | at least 40 dB | 42.9 dB | 40.69 dB | 45.0 dB | extracted core |
+| Input amplitude at -40 dB THD (peak) | | 24.0 mV | 20.7 mV | 27.8 mV | extracted core |
+| Input-referred noise, 0.1 to 10 MHz (RMS) | | 171 uV | 191 uV | 157 uV | extracted core |
+| Supply current, code 4, test mode off | at most 150 uA | 148.4 uA | | | extracted core |
+| Test-mode f0 error, code 4 | at most 3 % | 0.73 % | 1.10 % | 0.44 % | extracted core |
+| Test-mode f0 error, codes 0 and 15 (own row) | at most 3 % | 0.93 % | 1.94 % | 0.43 % | extracted core |
+| Pilot rejection from power-up | at least 12 dB | 18.2 dB | 14.8 dB | 18.9 dB | extracted core |
+| Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | STARTUP | | | extracted core |
+| Bias loop phase margin | at least 45 deg | 83.0 deg | 84.1 deg | 81.9 deg | extracted core |
+| vbp line loop phase margin (own row) | at least 45 deg | 89.4 deg | 89.4 deg | 89.5 deg | extracted core |
+| Model against extracted core, f0 | at most 3 % | not built yet | | | |
+| Stretch: dynamic range | at least 50 dB | 42.9 dB (missed) | 40.69 dB (missed) | 45.0 dB (missed) | extracted core |
 
-The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. At the slow corner it clears its limit by 0.04 dB only. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
+The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz, where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
 
-The project adds rows of its own. With 2 mV of differential DC at the input, f0 at codes 0 and 1 moves by at most 2.8 percent (slow). Through a power-up at codes 4 and 15, no npn13G2 sees more than 1.51 V of VCE (fast, code 15), and no port emitter is reverse-biased by more than 0.83 V (slow, code 15).
+The project adds rows of its own. With 2 mV of differential DC at the input, f0 at codes 0 and 1 moves by at most 2.8 percent (slow). Through a power-up at codes 4 and 15, no npn13G2 sees more than 1.52 V of VCE (fast, code 15), and no port emitter is reverse-biased by more than 0.75 V (slow, code 15). A 1 ms ramp to 3.6 V at -20 C, a crossing where a slow ramp once stalled, starts the bias with 0 us to spare.
+
+The drawn core has its own configuration, signoff/core.toml, which runs the kit's DRC, LVS and extraction and holds the core alone, fed by ideal bias lines at code 4, and the project's layout measurements.
+
+| Row of the core | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| f0 of the core alone, code 4 | 0.75 to 1.25 MHz | 0.955 MHz | 0.877 MHz | 1.048 MHz | extracted core |
+| Q of the core alone, code 4 | 0.8 to 1.25 | 0.996 | 0.991 | 1.003 | extracted core |
+| Largest distance from an N+ point outside a well to a substrate tie (LU.b) | at most 20 um | 14.7 um | | | drawn layout |
+| Least space beside wide Metal1, Metal2 to Metal5, over 10 um, TopMetal2 | 0.22, 0.24, 0.6, 5 um | 0.44, 0.375, 1.2, 10 um | | | drawn layout |
 
 ## Pins
 
@@ -64,15 +77,17 @@ The project adds rows of its own. With 2 mV of differential DC at the input, f0 
 | TOUT | mid-supply | the same current, with TEST high |
 | CODE0 to CODE3, TEST | VDDD CMOS | tuning code and test mode |
 
-Your driving stage must take its common mode from VCMI, since the ports sit at a level that moves with VBE. The transfer at f0 is about 486 uS (output current over differential input voltage, 1 kOhm source resistors, ac bench at tt, schematic). At code 15 the supply current rises to 311.5 uA (idd bench at code 15, tt, schematic), which no row limits.
+Your driving stage must take its common mode from VCMI, since the ports sit at a level that moves with VBE. The transfer at f0 is about 457 uS (output current over differential input voltage, 1 kOhm source resistors, ac bench at tt, extracted core). At code 15 the supply current rises to 313.6 uA (idd bench at code 15, tt, extracted core), which no row limits. Drawing 0.1 uA from VCMI raises the gain at f0 by 0.36 to 0.60 dB (review bench, extracted core).
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
+The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` builds the GDS of the core first, since every row simulates its extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
 
 Set up and run the sign-off of the filter on a fresh machine:
 
     python3 -m pip install -r requirements.txt && make signoff
+
+KLayout must be on the PATH for `make gds`, as it is on the project's machines.
 
 ## Layout
 
@@ -85,7 +100,9 @@ The two CCCDTAs share one channel of horizontal Metal3 buses, with their NMOS an
 | every port of core | on its Metal3 bus, at the left end of the channel |
 | z2, x1/cp, x1/cn, x1/ca, x1/cb, x2/cp, x2/cn, x2/ca, x2/cb | on its Metal3 bus, as text only |
 
-In the extracted netlist an inner net x1/cp is named x1_cp, so a bench probes it as v(xdut.xcore.x1_cp).
+In the extracted netlist an inner net x1/cp is named x1_cp, so a bench probes it as v(xdut.xcore.x1_cp). Because these labels are text and not pins, the benches still reach the nets when a layout fault breaks the LVS match. The planted layout fault, tests/faults/core_c2_unit.patch, wires one C2 unit's top plate to z1 and must fail LVS.
+
+layout/rules.py measures two rules of the kit that its own deck checks only in part. It prints the largest distance from any point of an N+ area outside a well to a substrate tie (LU.b, at most 20 um) and the least space beside each class of wide metal line, and runs as the rules bench of signoff/core.toml.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -95,7 +112,7 @@ Set up and run the tests of the Python code:
 
 `bash .ci/run` does both and prints signoff/pending. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines.
 
-The crossings that the specification's ranges allow beyond the three corners are run outside CI, each block with its shortest bench, by `make crossings`. It takes about a quarter of an hour on three cores and rewrites doc/crossings.md with every figure and break.
+The crossings that the specification's ranges allow beyond the three corners are run outside CI, each block with its shortest bench, by `make crossings`. It takes about half an hour on three cores and rewrites doc/crossings.md with every figure and break.
 
 ## Contents
 
@@ -104,8 +121,9 @@ The crossings that the specification's ranges allow beyond the three corners are
 | cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift |
 | benches/ | ngspice decks of the rows, the shared bench fixture and the design review deck |
 | galpilot/ | the test-mode estimator and the measurements that the benches run after ngspice |
-| tests/ | pytest cases, and tests/faults/ with the planted fault |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| layout/ | the script that draws the core, its picture script and the layout rule measurement |
+| tests/ | pytest cases, and tests/faults/ with the planted faults |
+| signoff/ | the configurations of the filter and of the drawn core, the locked limits copy and the pending list |
 | crossings/ | the configuration of the crossings, which adds corners to the sign-off configuration |
 | doc/ | the design review, the design failures and the crossings record |
 
