@@ -86,22 +86,22 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - The operating point at the slow corner failed in some decks, the review deck among them, so a mismatch sample or a crossing could void a row.
      - blocks rows at slow
      - The cause was the lossless integrator node z2, which the solver let fall towards ground. A clamp from VDD with its gate on vcn holds it, off in operation. No bench uses a .nodeset.
-     - Review bench at slow, tt and fast (finding 1). Every mismatch sample of the rows q_mismatch, f0_code0_mismatch and f0_code15_mismatch in the signoff run, and every crossing in the crossings record.
+     - Review bench at slow, tt and fast (finding 1). Each of the 30 mismatch samples of the ac bench gave its figures in the signoff run (rows q_mismatch, f0_code0_mismatch and f0_code15_mismatch). The crossings record lists every crossing.
    * - 16
      - The vbp line (follower, Qb and Mc, with Cx as its dominant pole) is a feedback loop with no stability figure.
      - hides an oscillation
      - The stab bench breaks this loop too, at the follower's gate, and prints its phase margin.
-     - Own row vbp_pm: 89.4 deg at slow and 89.2 deg at tt (stab bench), at least 45 deg at every corner in the signoff run.
+     - Own row vbp_pm: 89.4, 89.4 and 89.5 deg at tt, slow and fast in the signoff run.
    * - 17
      - The test-mode row ran at code 4 only, and the testmode deck's nominal period was written for code 4.
      - hides a test-mode error at the code edges
      - The deck takes the nominal period and the record length from the code.
-     - Own row test_f0_edges at codes 0 and 15: 0.40 and 0.91 percent at tt (testmode bench), at most 3 percent at every corner in the signoff run.
+     - Own row test_f0_edges at codes 0 and 15: at most 0.93 percent at tt, 1.94 percent at slow (code 15) and 0.43 percent at fast in the signoff run.
    * - 18
      - Mismatch was run on Q only, while the first cut's f0 at code 0 spread from 0.13 to 0.38 MHz.
      - hides a yield loss at codes 0 and 15
      - Own rows on f0 at codes 0 and 15 over the 30 samples that q_mismatch runs.
-     - Own rows f0_code0_mismatch and f0_code15_mismatch in the signoff run.
+     - Own rows f0_code0_mismatch and f0_code15_mismatch in the signoff run: f0 at code 0 from 0.258 to 0.374 MHz and at code 15 from 2.287 to 3.052 MHz over the 30 samples.
    * - 19
      - More IB13 was assumed to buy dynamic range in proportion, while the OTA1 pair holds only part of the noise at slow.
      - blocks the planned margin
