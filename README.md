@@ -46,7 +46,7 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | Test-mode f0 error, code 4 | at most 3 % | 0.73 % | 1.10 % | 0.44 % | extracted core |
 | Test-mode f0 error, codes 0 and 15 (own row) | at most 3 % | 0.93 % | 1.94 % | 0.43 % | extracted core |
 | Pilot rejection from power-up | at least 12 dB | 18.2 dB | 14.8 dB | 18.9 dB | extracted core |
-| Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | STARTUP | | | extracted core |
+| Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | 0 us | 0 us | 0 us | extracted core |
 | Bias loop phase margin | at least 45 deg | 83.0 deg | 84.1 deg | 81.9 deg | extracted core |
 | vbp line loop phase margin (own row) | at least 45 deg | 89.4 deg | 89.4 deg | 89.5 deg | extracted core |
 | Model against extracted core, f0 | at most 3 % | not built yet | | | |
