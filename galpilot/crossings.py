@@ -318,7 +318,10 @@ def main(arguments=None):
         raise CrossingError(f"no corner {', '.join(unknown)} in {arguments.config}")
 
     # name the run
-    invocation = "make crossings" if not arguments.only else f"python3 -m galpilot.crossings --only {arguments.only}"
+    invocation = "make crossings"
+    if arguments.only or arguments.jobs != 3:
+        invocation = "python3 -m galpilot.crossings" + (f" --only {arguments.only}" if arguments.only else "") + \
+            (f" --jobs {arguments.jobs}" if arguments.jobs != 3 else "")
     commit = source_commit()
 
     # run the benches
