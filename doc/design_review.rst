@@ -86,7 +86,7 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - The operating point at the slow corner failed in some decks, the review deck among them, so a mismatch sample or a crossing could void a row.
      - blocks rows at slow
      - The cause was the lossless integrator node z2, which the solver let fall towards ground. A clamp from VDD with its gate on vcn holds it, off in operation. No bench uses a .nodeset.
-     - Review bench at slow, tt and fast (finding 1). Each of the 30 mismatch samples of the ac bench gave its figures in the signoff run (rows q_mismatch, f0_code0_mismatch and f0_code15_mismatch). The crossings record lists every crossing.
+     - Review bench at slow, tt and fast (finding 1). Each of the 30 mismatch samples of the ac bench gave its figures in the signoff run (rows q_mismatch, f0_code0_mismatch and f0_code15_mismatch). In the crossings record every bench finds its operating point at every crossing. Two 1 ms power-up ramps at code 15, at two hot crossings, stop in the transient instead, and are open in the pending list.
    * - 16
      - The vbp line (follower, Qb and Mc, with Cx as its dominant pole) is a feedback loop with no stability figure.
      - hides an oscillation
