@@ -16,7 +16,7 @@ XM6 xb x vdd vdd sg13_hv_pmos w=0.3u l=2u
 * power-up state
 * While vddd is still below threshold neither input device conducts. These caps make
 * x follow vdd and xb follow vss, so the latch comes up with y low (code bit and
-* TEST off) instead of floating mid-rail and flipping once vddd arrives.
+* TEST off) instead of floating mid-rail. A high input flips it once vddd arrives.
 XCu x vdd cap_cmim w=5u l=5u
 XCd xb vss cap_cmim w=5u l=5u
 * output inverters
