@@ -8,7 +8,7 @@
 .csparam tstop = {ramp_us*1u + 100u}
 .csparam tmax = {min(ramp_us*0.5n, 10n)}
 
-* supplies ramped together, held at the corner's values for the operating point
+* supplies ramped together from zero
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 Vddd vddd 0 dc {vddd} pwl(0 0 {ramp_us*1u} {vddd})
 Vd vd 0 0
@@ -24,28 +24,20 @@ Bvt vtln8 0 V = 8.617333e-5*(temper+273.15)*ln(8)
 
 .control
 set num_threads=1
-* The target is the PTAT drop of an operating point that is checked to conduct.
-* The model's drop lies 1.6 to 3.4 percent above VT ln 8 over the corners, so 10 percent
-* separates a conducting core from a dead one. A dead point falls back to VT ln 8.
-op
-let drop = v(xdut.xbias.core8) - v(xdut.xbias.diode8)
-let ideal = v(vtln8)
-let target = ideal
-if abs(drop/ideal - 1) < 0.1
-  let target = drop
-else
-  echo "operating point does not conduct, target is VT ln 8"
-end
-let lo = 0.95*target
-let hi = 1.05*target
-set lo = "$&lo"
-set hi = "$&hi"
 * Steps stay under 5 ns through a 10 us ramp and 10 ns through a slow one:
 * longer ones stall the HBT models while the integrators slew up from zero, or
 * while a level shifter flips as vddd passes its threshold during a 1 ms ramp.
 tran 0.1u $&tstop 0 $&tmax
+
+* The target is the model's PTAT drop, which lies 1.6 to 3.4 percent above VT ln 8
+* over the corners, so a window of 5 percent about 1.025 VT ln 8 holds every conducting
+* core and no dead one. The deck runs no operating point, because a dead bias leaves
+* the solver without one and the run would then give no figure at all.
+let target = 1.025*v(vtln8)[0]
+let lo = 0.95*target
+let hi = 1.05*target
 let drop = v(xdut.xbias.core8) - v(xdut.xbias.diode8)
-let outside = (drop lt $lo) + (drop gt $hi)
+let outside = (drop lt lo) + (drop gt hi)
 let tlast = vecmax(time*outside)
 let n = length(drop)
 let startup = 1e6

@@ -65,7 +65,7 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
    * - 11
      - The start-up figure was taken against the run's own final value, so a bias stuck near zero current would pass.
      - hides a dead bias
-     - The target is the PTAT drop of an operating point checked to conduct (within 10 percent of VT ln 8), else VT ln 8 itself, and the bench prints 1e6 unless the last point is inside the window.
+     - The target is the model's PTAT drop, 1.025 VT ln 8 (the model lies 1.6 to 3.4 percent above VT ln 8 over the corners), with a window of 5 percent, and the bench prints 1e6 unless the last point is inside the window. It takes no operating point, since a dead bias leaves the solver without one and the run would give no figure.
      - Row startup. The planted fault tests/faults/startup_dead.patch, a start-up follower whose gate is tied to VSS, makes the row fail at every corner in the signoff run.
    * - 12
      - The f0 error rows had an upper limit only and the error was not defined as a magnitude, so an estimate 10 percent low would pass.

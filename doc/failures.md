@@ -56,3 +56,6 @@ With the level shifter mended, 1 ms ramps still stopped with "timestep too small
 
 ## Loop break of the bias stability bench
 At the crossing of ss MOS with bcs passives at 3.0 V, the operating point of the stab bench did not converge with its loop break of 1 MH and 1 F, while every other bench did. The break is now a 0 V series source at the gate of the copied drive transistor, which gives 84.1 degrees at slow against 83.4 degrees with the old break (stab bench).
+
+## Start-up fault gave no figure at slow
+With the circuit changes above, the planted fault that ties the start-up follower's gate to VSS left the startup deck's operating point unsolved at the slow corner, since a dead bias has no defined state there. ngspice then reported an error, and a run with an error gives no figure, so the fault was not caught at slow (sign-off run on a clean clone). The deck no longer runs an operating point. Its target is 1.025 VT ln 8, the middle of the model's PTAT drop over the corners, with the same 5 percent window. At slow the good circuit starts in 0 us and the planted fault gives 1e6 us (startup bench, with and without the patch applied to a copy).
