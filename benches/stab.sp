@@ -49,49 +49,44 @@ set ratio = "$&ratio"
 let vre = v(xdut.xbias.emitter)
 set vre = "$&vre"
 
-* PTAT loop
-ac dec 50 10 1g
-let loop = -v(xdut.xbias.amp)/v(gate)
-let mag = db(loop)
-let phase = 180/pi*cph(loop)
-* crossover between the last point above 0 dB and the next; the gain falls once
-let k = floor(mean(mag gt 0)*length(mag) + 0.5)
-let pm = 0
-if k > 0
-  let a = mag[k-1]/(mag[k-1] - mag[k])
-  let lag = phase[k-1] + a*(phase[k] - phase[k-1])
-  let fc = frequency[k-1] + a*(frequency[k] - frequency[k-1])
-  let pm = 180 + lag
-  let dc = mag[0]
-  echo "PTAT loop gain $&dc dB at 10 Hz, crossover at $&fc Hz"
-end
-if abs($ratio - 1) > 0.1
-  echo "operating point does not conduct"
+* the PTAT loop first, then the vbp line loop, each injected alone
+foreach index 1 2
+  if $index eq 2
+    alter @vinject[acmag] = 0
+    alter @vfinject[acmag] = 1
+  end
+  ac dec 50 10 1g
+  if $index eq 1
+    let loop = -v(xdut.xbias.amp)/v(gate)
+  else
+    let loop = -v(xdut.vcc)/v(fgate)
+  end
+  let mag = db(loop)
+  let phase = 180/pi*cph(loop)
+  * crossover between the last point above 0 dB and the next; the gain falls once
+  let k = floor(mean(mag gt 0)*length(mag) + 0.5)
   let pm = 0
+  if k > 0
+    let a = mag[k-1]/(mag[k-1] - mag[k])
+    let lag = phase[k-1] + a*(phase[k] - phase[k-1])
+    let fc = frequency[k-1] + a*(frequency[k] - frequency[k-1])
+    let pm = 180 + lag
+    let dc = mag[0]
+    echo "loop $index gain $&dc dB at 10 Hz, crossover at $&fc Hz"
+  end
+  if $index eq 1
+    if abs($ratio - 1) > 0.1
+      echo "operating point does not conduct"
+      let pm = 0
+    end
+    echo "pm_deg = $&pm"
+  else
+    if $vre < 0.2
+      echo "vbp line npn does not conduct"
+      let pm = 0
+    end
+    echo "vbp_pm_deg = $&pm"
+  end
 end
-echo "pm_deg = $&pm"
-
-* vbp line loop, injected at the follower instead
-alter @vinject[acmag] = 0
-alter @vfinject[acmag] = 1
-ac dec 50 10 1g
-let loop = -v(xdut.vcc)/v(fgate)
-let mag = db(loop)
-let phase = 180/pi*cph(loop)
-let k = floor(mean(mag gt 0)*length(mag) + 0.5)
-let pm = 0
-if k > 0
-  let a = mag[k-1]/(mag[k-1] - mag[k])
-  let lag = phase[k-1] + a*(phase[k] - phase[k-1])
-  let fc = frequency[k-1] + a*(frequency[k] - frequency[k-1])
-  let pm = 180 + lag
-  let dc = mag[0]
-  echo "vbp loop gain $&dc dB at 10 Hz, crossover at $&fc Hz"
-end
-if $vre < 0.2
-  echo "vbp line npn does not conduct"
-  let pm = 0
-end
-echo "vbp_pm_deg = $&pm"
 .endc
 .end
