@@ -6,9 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all test gds signoff crossings clean
+OPENVAF ?= openvaf
 
-all: test gds
+.PHONY: all test gds osdi signoff crossings clean
+
+all: test gds osdi
 
 # pytest cases of the estimator and the post scripts
 test:
@@ -24,8 +26,15 @@ build/gds/core.gds: layout/core.py
 doc/core_layout.png: build/gds/core.gds layout/plot.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py
 
+# compiled CCCDTA model
+osdi: build/osdi/cccdta.osdi
+
+build/osdi/cccdta.osdi: models/cccdta.va
+	mkdir -p build/osdi
+	$(OPENVAF) models/cccdta.va -o $@
+
 # every sign-off configuration, whole
-signoff: gds
+signoff: gds osdi
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
