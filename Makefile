@@ -13,7 +13,7 @@ OPENVAF ?= openvaf
 all: test gds osdi
 
 # pytest cases of the estimator and the post scripts
-test:
+test: osdi
 	$(PYTHON) -m pytest -q tests
 
 # drawn core
