@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 21 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model, and its finding on the model is taken up with the model. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,19 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - breaks the rule on estimated wire loads
      - Only nets inside the core lose their estimates. The loads between blocks are in cells/galpilot.sp (20 fF on z1, isp, isn, inp and inn, 30 fF on iout).
      - Read in cells/galpilot.sp. The rows of the signoff run simulate the extracted core with these loads around it.
+   * - 22
+     - A model fitted from block runs follows a circuit fault. A fault that halves the feed copies moves the model and the core together (0.965 to 0.68 MHz), so model_f0 still passes, and a fault in a drawn cell's schematic only fails LVS.
+     - hides a fault that moves the model
+     - The model bench biases the extracted core from the real bias and dac, and prints the model's own f0 beside the error. An own row holds that f0 at code 4 to 0.75 to 1.25 MHz. The planted fault gives the dac's OTA1 tail sink 30 fingers where 60 are meant.
+     - Own row f0_model: 0.954 MHz at tt (model bench). With the fault applied to a copy, IB13 halves and the model gives 0.679 MHz at tt against 0.679 MHz for the core (model bench on the patched copy), so model_f0 passes and f0_model fails. The fault dac_tail_half of the signoff run plants it.
+   * - 23
+     - The planned model gave each port a resistance with a capacitance across it, but the input port of cccdta1 is a common-base emitter whose admittance is inductive at f0 (0.2965 mS minus 2.9 uS imaginary at tt), so the fit found a negative capacitance.
+     - blocks the model fit
+     - Each model port is a series resistance and inductance with a capacitance across it. The fit takes the inductance when the admittance is inductive and the capacitance when it is capacitive.
+     - Model bench at tt, slow and fast: model_f0 0.061, 0.047 and 0.089 percent. A pytest case simulates the block runs on the compiled model and gets its parameters back.
+   * - 24
+     - The ports of each CCCDTA share their base line, so 1 V on one port draws 4.5 percent of its own current from the other (cccdta1, tt). Ports fitted from one port at a time would be 4.5 percent off in the differential drive that the filter applies.
+     - degrades model_f0 and the model's gain
+     - Each port is fitted to its differential admittance, and the two differencer gains are solved from both single-port runs together, so that the model gives the circuit's currents for a differential drive exactly at f0.
+     - Pytest case with coupled ports. Model bench: gain at f0 463.9 uS for the model against 460.0 uS for the core at tt.
+

@@ -59,3 +59,10 @@ At the crossing of ss MOS with bcs passives at 3.0 V, the operating point of the
 
 ## Start-up fault gave no figure at slow
 With the circuit changes above, the planted fault that ties the start-up follower's gate to VSS left the startup deck's operating point unsolved at the slow corner, since a dead bias has no defined state there. ngspice then reported an error, and a run with an error gives no figure, so the fault was not caught at slow (sign-off run on a clean clone). The deck no longer runs an operating point. Its target is 1.025 VT ln 8, the middle of the model's PTAT drop over the corners, with the same 5 percent window. At slow the good circuit starts in 0 us and the planted fault gives 1e6 us (startup bench, with and without the patch applied to a copy).
+
+## Model port with a negative capacitance
+The first fit of the CCCDTA model stopped at tt because the input port of cccdta1 came out with a capacitance of -0.49 pF (model bench). The port is a common-base npn13G2 emitter, and at a microampere its current gain has already begun to fall at 1 MHz, so the emitter looks like a resistance in series with an inductance (0.2965 mS minus 2.9 uS imaginary). Each model port is now a series resistance and inductance with a capacitance across it, and the fit takes the inductance or the capacitance by the sign of the admittance's imaginary part.
+
+## Model parameter named ln
+The series inductance of the n port was first named ln. OpenVAF compiled the model without a warning, but ngspice never set the parameter, since ln is also the natural logarithm of Verilog-A, and the port stayed purely resistive. The pytest case that simulates block runs on the compiled model and fits them found it (0 against 0.87 uH). The parameters are now lsp and lsn. The model's f0 did not move, because the ports of cccdta1 carry only the input.
+
