@@ -156,7 +156,10 @@ def check_models(models):
         for key in ("rp", "rn", "ib"):
             if model[key] <= 0:
                 raise ModelError(f"{name}.{key} = {model[key]:.4g} must be positive")
-        for key in ("lsp", "lsn", "cp", "cn", "cz", "gz") + tuple(k for k in model if k.startswith("tau")):
+        for key in ("lsp", "lsn", "cp", "cn", "cz", "gz"):
+            if model[key] < 0:
+                raise ModelError(f"{name}.{key} = {model[key]:.4g} is negative")
+        for key in (key for key in model if key.startswith("tau")):
             if model[key] < 0:
                 raise ModelError(
                     f"{name}.{key} = {model[key]:.4g} is negative, a lead that one pole can't fit")
@@ -271,7 +274,7 @@ def expose(netlist_text, subckt="core", net=INNER_PORT):
 # Decks
 
 def code_bits():
-    """Return the dac's bit and complement levels, set by the parameter code."""
+    """Return the dac's bit and complement rails, set by the parameter code."""
     lines = [f".param code={CODE}"]
     for bit in range(4):
         level = f"(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))"
