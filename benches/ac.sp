@@ -25,6 +25,7 @@ foreach c 0 4 15
   * f0 as the geometric mean of the -3 dB points of the load current
   unlet gmax flo fhi ph
   let g = mag(i(vout))
+  wrdata ac_code{$c}.txt g
   meas ac gmax max g
   let g3 = gmax/sqrt(2)
   meas ac flo when g=g3 rise=1
