@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OPENVAF ?= openvaf
 
-.PHONY: all test gds osdi signoff crossings clean
+.PHONY: all test gds osdi signoff crossings plots datasheet clean
 
 all: test gds osdi
 
@@ -32,6 +32,17 @@ osdi: build/osdi/cccdta.osdi
 build/osdi/cccdta.osdi: models/cccdta.va
 	mkdir -p build/osdi
 	$(OPENVAF) models/cccdta.va -o $@
+
+# datasheet plots from tt runs of the ac and testmode benches and the model's THD record
+# They are kept out of CI, and fail while doc/records/thd_amplitude.csv is missing.
+plots: gds osdi
+	$(PYTHON) -m galpilot.plots
+
+# datasheet table of rows from the values and tables of sign-off runs
+DATASHEET_RUNS ?= --run galpilot build/signoff/galpilot/spec "signoff run, $(shell git rev-parse --short HEAD)" \
+	--run core build/signoff/core/spec "signoff run of core, $(shell git rev-parse --short HEAD)"
+datasheet:
+	$(PYTHON) -m galpilot.datasheet $(DATASHEET_RUNS) --document doc/datasheet.md
 
 # every sign-off configuration, whole
 signoff: gds osdi

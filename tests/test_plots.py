@@ -1,0 +1,43 @@
+"""Tests of the THD record reader of the plots"""
+
+import pytest
+
+from galpilot.plots import PlotError, read_thd_record
+
+HEADER = "corner,amplitude_mv,thd_db\n"
+
+
+def record(tmp_path, text):
+    path = tmp_path / "thd_amplitude.csv"
+    path.write_text(text)
+    return str(path)
+
+
+@pytest.mark.parametrize("lines", [
+    ["tt,5,-65.0", "tt,20,-41.0", "slow,10,-51.4", "tt,10,-52.8"],
+    ["tt,10,-52.8", "slow,10,-51.4", "tt,20,-41.0", "tt,5,-65.0"],
+])
+def test_points_are_sorted_by_amplitude_in_any_order(tmp_path, lines):
+    curves = read_thd_record(record(tmp_path, HEADER + "\n".join(lines) + "\n"))
+    assert sorted(curves) == ["slow", "tt"]
+    amplitude, thd = curves["tt"]
+    assert list(amplitude) == [5, 10, 20]
+    assert list(thd) == [-65.0, -52.8, -41.0]
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(PlotError, match="not found"):
+        read_thd_record(str(tmp_path / "thd_amplitude.csv"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,amplitude,thd_db\ntt,10,-52.8\n", "header"),
+    (HEADER + "tt,10\n", "2 fields"),
+    (HEADER + "tt,ten,-52.8\n", "not numbers"),
+    (HEADER + "tt,10,nan\n", "unusable"),
+    (HEADER + "tt,10,-52.8\ntt,10,-52.7\n", "repeats"),
+    (HEADER, "no points"),
+])
+def test_garbled_record_fails(tmp_path, text, message):
+    with pytest.raises(PlotError, match=message):
+        read_thd_record(record(tmp_path, text))
