@@ -96,9 +96,9 @@ def plot_response(output, label):
                     label=f"code {code}, f0 {figures[key]:.3f} MHz")
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("|Iout/Vd| (uS)")
-    axes.set_ylim(bottom=10)
+    axes.set_ylim(10, 2000)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    axes.legend(loc="upper left")
     axes.set_title(f"Response at {CORNER}, extracted core\nac bench, {label}", fontsize=10)
     save(figure, output)
 
