@@ -83,8 +83,6 @@ def read_values(path):
             if not record["row"] or not record["where"]:
                 raise DatasheetError(f"{path} line {number}: row or where is empty")
             entries.append((record["row"], record["where"], value, record["unit"], record["netlist"]))
-    if not entries:
-        raise DatasheetError(f"{path} holds no values")
     return entries
 
 
@@ -224,19 +222,24 @@ def merge(runs):
         for row in rows:
             match = None
             for other in merged:
-                if row.name is not None and other.name == row.name:
+                unnamed = row.name is None or other.name is None
+                if (row.name is not None and other.name == row.name) or (
+                        unnamed and other.description == row.description):
                     match = other
-                elif other.name is None and other.description == row.description:
-                    match = other
-                if match:
                     break
             if match is None:
                 merged.append(row)
+                continue
+
+            # Join unmeasured lines, which carry no row name
+            if match.name is None and row.name is None:
+                match.runs.extend(label for label in row.runs if label not in match.runs)
                 continue
             if match.name is None:
                 merged[merged.index(match)] = row
                 continue
             if row.name is None:
+                match.status = f"{match.status}, not measured in {'; '.join(row.runs)}"
                 continue
             if match.limit != row.limit or match.unit != row.unit:
                 raise DatasheetError(f"row {row.name}: runs disagree on its limit or unit")

@@ -207,3 +207,24 @@ def test_parse_where():
         datasheet.parse_where("tt sample")
     with pytest.raises(DatasheetError):
         datasheet.parse_where("tt code")
+
+
+def test_unmeasured_lines_join_and_a_later_gap_is_said(tmp_path):
+    galpilot = write_run(tmp_path / "galpilot", GALPILOT_VALUES, GALPILOT_TABLE)
+    empty = "row,where,value,unit,netlist\n"
+    unmeasured = HEADER + "| Verilog-A model against the extracted core | at most 3 |  | % |  |  |  | not measured |\n"
+    first = write_run(tmp_path / "first", empty, unmeasured)
+    model = write_run(tmp_path / "model", MODEL_VALUES, MODEL_TABLE)
+    last = write_run(tmp_path / "last", empty, unmeasured)
+
+    status, text = generate(tmp_path, [("galpilot", galpilot, "run A"), ("galpilot", first, "sim 1")])
+    assert status == 0
+    line = table_lines(text)["Verilog-A model against the extracted core"]
+    assert line[2] == "not measured"
+    assert line[7] == "run A; sim 1"
+
+    status, text = generate(tmp_path, [("galpilot", model, "sim M"), ("galpilot", last, "sim 2")])
+    assert status == 0
+    line = table_lines(text)["Verilog-A model against the extracted core (`model_f0`)"]
+    assert line[2] == "1.2"
+    assert line[-1] == "met, not measured in sim 2 |"
