@@ -1,0 +1,196 @@
+# galpilot datasheet
+
+galpilot is a continuous-time bandpass filter for IHP SG13G2 that picks the pilot tone out of the monitor-photodiode path of an optical transceiver. Its Q is 1 and its centre frequency is set by a 4-bit code:
+
+    f0 = (2 + code) / 6 MHz
+
+so the code steps f0 from 0.33 MHz (code 0) to 2.83 MHz (code 15) in steps of 1/6 MHz. The filter takes a differential input voltage and delivers a bandpass output current. It runs from one analog supply of 3.0 to 3.6 V, and its code and test inputs come from the chip's core logic at 1.2 V. A test mode lets a production tester ring the filter and estimate f0 and Q from the ringing.
+
+## How it works
+
+Two current-controlled current-differencing transconductance amplifiers (CCCDTAs) and two grounded cap_cmim capacitors form a transadmittance biquad. Each CCCDTA has two common-base npn13G2 input ports, a current differencer that delivers the difference of the port currents to its z node, and a multiple-output OTA driven by the z node.
+
+You drive the input ports of cccdta1 (p1 and n1) through 1 kOhm on each side, and these ports carry the input alone. The differencer of cccdta1 integrates the input current on C1 at z1. The OTA of cccdta1 has three outputs: a push-pull damping copy back into z1, a feed pair into the ports of cccdta2, and a push-pull output copy that becomes the output current. cccdta2 integrates the feed current on C2 at z2, and its OTA returns a loop copy to z1. No fed-back current lands on a node that your source drives, so f0 and Q do not depend on the impedance of the driving stage.
+
+Each port presents VT/I_S and each OTA has gm = IB/2VT. A PTAT bias generator sets the unit current Iu = VT ln 8 / R with an rppd resistor R, and the current DAC makes the OTA tails IB13 = 4 Iu (2 + code) and IB23 = Iu (2 + code). Every transconductance is therefore (2 + code) ln 8 / R times a fixed ratio, so f0 tracks only the rppd resistor and the cap_cmim capacitors and not temperature. Across the corners f0 at code 4 moves from 0.794 MHz (slow) to 1.163 MHz (fast), about -17 and +22 percent from its typical 0.953 MHz (sign-off run, extracted core). The typical f0 is therefore centred a few percent below the nominal 1 MHz, to keep both ends inside 0.75 to 1.25 MHz. f0 is untrimmed.
+
+```
+          CODE[3:0]  TEST                 (VDDD logic levels)
+              |        |
+          +---v--------v---+
+          |  lshift x5     |
+          +---+--------+---+
+              |        |
+ +------+  Iu +--v--+  |   IB13, IB23, port sinks
+ | bias +---->| dac +--|------------------------+
+ +--+---+     +-----+  |                        |
+    | port bias, cascode lines, VCMI            |
+    |              +----------------------------v----------+
+INP-+--- 1k ext -->| p1,n1 cccdta1 --feed pair--> p2,n2     |
+INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
+                   | output copy ---------------------+      |
+                   +------------^---------------------|------+
+                         step into z1                 | iout
+                   +------------+---------------------v------+
+                   | testblk: switched step, TG OUT / TOUT    |---> OUT, TOUT
+                   +------------------------------------------+
+```
+
+The core (cccdta1, cccdta2, C1 and C2) is drawn. The bias, the DAC, the test block and the five level shifters are not drawn yet, and every figure simulates them as schematics.
+
+![Drawn core](core_layout.png)
+
+*Drawn core, from build/gds/core.gds (`make doc/core_layout.png`). C1 and C2 are 32 and 16 cap_cmim units in one common-centroid array.*
+
+## Pins
+
+| Pin | Level | Function |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | analog supply |
+| VDDD | 1.08 to 1.32 V | supply of the control inputs, the chip's core supply |
+| INP, INN | DC equal to VCMI, at most 2 mV of differential DC | differential input, about 3.2 kOhm each to VCMI at tt |
+| VCMI | about 0.5 V | input common-mode reference, a replica port, sense only |
+| OUT | mid-supply | bandpass output current, with TEST low |
+| TOUT | mid-supply | the same current, with TEST high |
+| CODE0 to CODE3 | VDDD CMOS | tuning code, CODE0 is the least significant bit |
+| TEST | VDDD CMOS | test mode, asserted high |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDD | 3.0 to 3.6 V |
+| VDDD | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+
+Every figure in this datasheet is given at three corners, which span these ranges:
+
+| Corner | Devices | Resistors, capacitors, HBT | VDD | VDDD | Temperature |
+|---|---|---|---|---|---|
+| tt | typical | typical | 3.3 V | 1.2 V | 27 C |
+| slow | ss | wcs | 3.0 V | 1.08 V | -20 C |
+| fast | ff | bcs | 3.6 V | 1.32 V | 85 C |
+
+Unless another run is named, a figure comes from the sign-off run, the CI run of `signoff run` on a clean clone of 6d02da1, with the core extracted. The circuits, benches and layout of this datasheet's commit are those of 6d02da1.
+
+The crossings between these corners (slow and cold, fast and hot at 3.0 V, and resistors and capacitors against transistors) were run once outside the sign-off. The crossings record lists every figure and the two cases that did not finish (see Known limits).
+
+## Driving the filter
+
+Drive INP and INN differentially, each through a 1 kOhm resistor. The ports sit at a DC level that moves with VBE, so your driving stage must take its common mode from VCMI. Keep the differential DC at the input within 2 mV, because OTA2's loop copy absorbs the resulting current at z1 and its range falls with the code (row `input_offset`).
+
+VCMI is a replica port with an output resistance of about 26 kOhm. Use it only as a sense input, loaded by at most 0.1 uA and 10 pF. Drawing 0.1 uA from VCMI raises the gain at f0 by 0.47 dB at tt, 0.36 dB at fast and 0.60 dB at slow, and moves f0 by under 0.01 percent (review bench, extracted core, as recorded in the design review, finding 6).
+
+OUT delivers a current. Load it at mid-supply, as the testbenches do with a 20 kOhm rppd resistor to VDD/2 and 1 pF. The transfer from the differential input voltage to the output current at f0 is:
+
+| Code | f0 | Q | Iout/Vd at f0 |
+|---|---|---|---|
+| 0 | 0.319 MHz | 0.950 | 441 uS |
+| 4 | 0.953 MHz | 0.995 | 457 uS |
+| 15 | 2.648 MHz | 1.166 | 517 uS |
+
+*ac bench at tt, extracted core, 1 kOhm source resistors, `signoff sim signoff/galpilot.toml ac --corner tt --samples 0` on a7b66be.*
+
+Into the 20 kOhm load this is a voltage gain of about 9 at code 4. The supply current at code 4 with TEST low is 148.4 uA at tt (row `idd`). It grows with the code, to 313.6 uA at code 15 (idd bench at code 15, tt, extracted core, `signoff sim signoff/galpilot.toml idd --corner tt --at code=15` on a7b66be), which no row limits.
+
+Hold TEST low in normal operation. CODE and TEST pass through level shifters whose outputs come up low while VDDD is still absent, so the test mode stays off through power-up.
+
+## Results
+
+The table below holds every row of the sign-off. The rows of the whole circuit simulate the drawn core from its extracted layout (capacitance only) with the bias, the DAC, the test block and the level shifters as schematics, and are labelled "extracted core". Note that the sign-off tool writes "schematic" for these rows in its own tables, and that the last line of its run names only the other blocks as schematics. The rows of the core alone use ideal bias lines at code 4, and the layout rows measure the drawn GDS. Limits are the specification's, and the rows named in backticks are those of the sign-off configurations. A range over samples is a fixed-seed mismatch run of 30 samples at tt.
+
+<!-- generated rows begin -->
+This table is generated by `make datasheet` from the runs named in its Run column. Edit the generator or rerun it, never the table.
+
+| Row | Limit | tt | slow | fast | Unit | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| Centre frequency at code 4 (`f0_code4`) | at least 0.75, at most 1.25 | 0.9534 | 0.7945 | 1.163 | MHz | extracted core | CI signoff run, 6d02da1 | met |
+| Centre frequency at code 0 (`f0_code0`) | at most 0.5 | 0.3193 | 0.2665 | 0.3914 | MHz | extracted core | CI signoff run, 6d02da1 | met |
+| Centre frequency at code 15 (`f0_code15`) | at least 2 | 2.648 | 2.203 | 3.225 | MHz | extracted core | CI signoff run, 6d02da1 | met |
+| Q at code 4 (`q_code4`) | at least 0.8, at most 1.25 | 0.995 | 0.9866 | 1.008 |  | extracted core | CI signoff run, 6d02da1 | met |
+| Q at code 4 over the mismatch run (`q_mismatch`) | at least 0.8, at most 1.25 | 0.9508 to 1.049 (30 samples) |  |  |  | extracted core | CI signoff run, 6d02da1 | met |
+| THD of a 10 mV peak differential tone at f0, code 4 (`thd`) | at most -40 | -52.8 | -51.43 | -53.99 | dB | extracted core | CI signoff run, 6d02da1 | met |
+| Dynamic range at code 4 (`dr`) | at least 40 | 42.93 | 40.69 | 44.96 | dB | extracted core | CI signoff run, 6d02da1 | met |
+| Dynamic range at code 4, stretch goal (`dr_stretch`) | at least 50 (stretch) | 42.93 | 40.69 | 44.96 | dB | extracted core | CI signoff run, 6d02da1 | missed (stretch) |
+| Supply current at code 4, test mode off (`idd`) | at most 150 | 148.4 |  |  | uA | extracted core | CI signoff run, 6d02da1 | met |
+| Test-mode f0 estimate against the AC-measured f0, code 4 (`test_f0`) | at most 3 | 0.7311 | 1.096 | 0.4372 | % | extracted core | CI signoff run, 6d02da1 | met |
+| Pilot tone over out-of-band tones, whole circuit from power-up (`pilot_tt`) | at least 12 | 18.24 |  |  | dB | extracted core | CI signoff run, 6d02da1 | met |
+| Pilot tone over out-of-band tones, whole circuit from power-up (`pilot`) | at least 12 | 18.24 | 14.76 | 18.92 | dB | extracted core | CI signoff run, 6d02da1 | met |
+| Q at code 15, the biquad's damping at its fastest setting (`q_code15`) | at most 2 | 1.166 | 1.134 | 1.221 |  | extracted core | CI signoff run, 6d02da1 | met |
+| Phase margin of the bias generator's loop (`bias_pm`) | at least 45 | 83.04 | 84.07 | 81.94 | deg | extracted core | CI signoff run, 6d02da1 | met |
+| Bias start-up, timed from the end of a supply ramp of 10 us or 1 ms (`startup`) | at most 50 | 0 (ramp_us=10), 0 (ramp_us=1000) | 0 (ramp_us=10), 0 (ramp_us=1000) | 0 (ramp_us=10), 0 (ramp_us=1000) | us | extracted core | CI signoff run, 6d02da1 | met |
+| Verilog-A model against the extracted core on centre frequency, code 4 | at most 3 | not measured |  |  | % |  | CI signoff run, 6d02da1; signoff sim model at tt, 047c093; signoff sim model at slow, 047c093; signoff sim model at fast, 047c093 | not measured |
+| f0 move at codes 0 and 1 under 2 mV of differential DC at the input, either sign (`input_offset`) | at most 3 | 1.951 | 2.777 | 1.366 | % | extracted core | CI signoff run, 6d02da1 | met |
+| Largest npn13G2 collector-emitter voltage through power-up (the model's vce_max) (`npn_vce`) | at most 1.6 | 1.439 (code=4), 1.448 (code=15) | 1.389 (code=4), 1.406 (code=15) | 1.507 (code=4), 1.517 (code=15) | V | extracted core | CI signoff run, 6d02da1 | met |
+| Largest reverse emitter-base voltage of the port npn13G2 through power-up (the model's vbe_max) (`port_veb`) | at most 1.6 | 0.1285 (code=4), 0.1284 (code=15) | 0.1136 (code=4), 0.7473 (code=15) | 0.133 (code=4), 0.133 (code=15) | V | extracted core | CI signoff run, 6d02da1 | met |
+| Phase margin of the vbp line loop (follower, Qb and Mc, with Cx as its dominant pole) (`vbp_pm`) | at least 45 | 89.42 | 89.36 | 89.51 | deg | extracted core | CI signoff run, 6d02da1 | met |
+| Test-mode f0 estimate against the AC-measured f0 at the lowest and highest codes (`test_f0_edges`) | at most 3 | 0.3672 (code=0), 0.9281 (code=15) | 0.3873 (code=0), 1.94 (code=15) | 0.3642 (code=0), 0.4251 (code=15) | % | extracted core | CI signoff run, 6d02da1 | met |
+| Centre frequency at code 0 over the mismatch run (`f0_code0_mismatch`) | at most 0.5 | 0.2577 to 0.3743 (30 samples) |  |  | MHz | extracted core | CI signoff run, 6d02da1 | met |
+| Centre frequency at code 15 over the mismatch run (`f0_code15_mismatch`) | at least 2 | 2.287 to 3.052 (30 samples) |  |  | MHz | extracted core | CI signoff run, 6d02da1 | met |
+| Bias start-up after a 1 ms ramp to 3.6 V at -20 C (`startup_cold_3v6`) | at most 50 |  | 0 |  | us | extracted core | CI signoff run, 6d02da1 | met |
+| Centre frequency of the core alone at code 4, fed by ideal bias lines and currents (`core_f0`) | at least 0.75, at most 1.25 | 0.9548 | 0.8773 | 1.048 | MHz | extracted core alone | CI signoff run of core, 6d02da1 | met |
+| Q of the core alone at code 4 (`core_q`) | at least 0.8, at most 1.25 | 0.9956 | 0.991 | 1.003 |  | extracted core alone | CI signoff run of core, 6d02da1 | met |
+| Largest distance from any point of an N+ area outside a well to a substrate tie (LU.b, every point) (`latchup_tie`) | at most 20 | 14.7 | 14.7 | 14.7 | um | drawn layout | CI signoff run of core, 6d02da1 | met |
+| N+ areas outside a well that the latch-up measurement found, so that a layer slip can't pass it empty (`latchup_areas`) | at least 1 | 77 | 77 | 77 |  | drawn layout | CI signoff run of core, 6d02da1 | met |
+| Least space beside Metal1 wider than 0.3 um over a run above 1 um (M1.e) (`m1_wide_space`) | at least 0.22 | 0.44 | 0.44 | 0.44 | um | drawn layout | CI signoff run of core, 6d02da1 | met |
+| Least space beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um (Mn.e) (`mx_wide_space`) | at least 0.24 | 0.375 | 0.375 | 0.375 | um | drawn layout | CI signoff run of core, 6d02da1 | met |
+| Least space beside Metal1 to Metal5 wider than 10 um over a run above 10 um (M1.f, Mn.f) (`mx_huge_space`) | at least 0.6 | 1.2 | 1.2 | 1.2 | um | drawn layout | CI signoff run of core, 6d02da1 | met |
+| Least space beside TopMetal2 wider than 5 um over a run above 50 um (TM2.bR) (`tm2_wide_space`) | at least 5 | 10 | 10 | 10 | um | drawn layout | CI signoff run of core, 6d02da1 | met |
+| Centre frequency of the Verilog-A model biquad at code 4, fitted to block runs of the extracted core | at least 0.75, at most 1.25 | not measured |  |  | MHz |  | signoff sim model at tt, 047c093; signoff sim model at slow, 047c093; signoff sim model at fast, 047c093 | not measured |
+<!-- generated rows end -->
+
+The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise from 0.1 to 10 MHz, as the specification defines it. Taken RMS over RMS it is 3 dB lower. The dr bench prints both parts beside the row: 24.0, 20.7 and 27.8 mV peak at -40 dB THD, and 171, 191 and 157 uV of noise, at tt, slow and fast (sign-off run, extracted core). Most of the noise lies above 5 MHz, where the filter's gain has fallen and the first OTA and its output path reach the output directly. The stretch goal of 50 dB is missed at every corner.
+
+A bias start-up time of 0 us means that the unit current was already within 5 percent of its final value when the supply ramp ended.
+
+## Plots
+
+![Response at codes 0, 4 and 15](response.png)
+
+*|Iout/Vd| at codes 0, 4 and 15 at tt, extracted core (ac bench, `signoff sim` on a7b66be).*
+
+![THD against amplitude](thd_amplitude.png)
+
+*THD against the peak input amplitude at code 4, from the Verilog-A model (record doc/records/thd_amplitude.csv). This plot is not drawn yet, because the model's THD record has not been written.*
+
+## Test mode
+
+With TEST high, the test block steers the output current from OUT to TOUT and switches a current step of IB13/24 into z1. The filter rings at f0 with its own Q, and TOUT carries the ringing current into its load. At code 4 and tt the ringing at TOUT is about 25 mV peak into the 20 kOhm and 1 pF load. The step is kept this small because a larger one pulls OTA2 off its rest point and lowers the ringing frequency.
+
+![Test-mode ringing](testmode_ringing.png)
+
+*TOUT after the TEST edge at code 4, tt, extracted core (testmode bench, `signoff sim` on a7b66be), with the part that the estimator skips and its fit window.*
+
+To estimate f0 and Q, record TOUT from the TEST edge with at least 200 samples per nominal period, where the nominal period is 6 us / (2 + code), and for at least 1.5 nominal periods after the skip. Then call `galpilot.estimate.estimate(time, voltage, period)` with the time measured from the edge, or run `python3 -m galpilot.testmode --dir RUNDIR` on a folder that holds tout.txt and testmode.txt as the testmode bench writes them. The estimator:
+
+1. skips five time constants of the TOUT load (20 kOhm and 1 pF, 20 ns) or a tenth of the nominal period, whichever is longer, to leave out the switching edge and the pad pole,
+2. resamples two nominal periods at 64 points a period,
+3. fits a second-order linear predictor with a constant term, so that the DC offset of TOUT does not read as an f0 error,
+4. maps the two poles of the predictor to f0 and Q.
+
+The skip assumes the 20 ns load of the testbenches. If your tester loads TOUT more heavily, the pad pole lasts longer and the estimate moves.
+
+The rows compare the estimated f0 with the f0 that an AC run of the same circuit measures on the load current. The error is at most 1.10 percent at code 4 (slow) and 1.94 percent at codes 0 and 15 (slow, code 15), against the specification's 3 percent (rows `test_f0` and `test_f0_edges`, sign-off run). No row holds the estimate of Q. At tt it reads 0.939, 1.003 and 1.151 at codes 0, 4 and 15 against 0.950, 0.995 and 1.166 from the ac bench (testmode and ac benches, `signoff sim` at tt on a7b66be).
+
+## Verilog-A model
+
+The Verilog-A model is one CCCDTA, compiled by OpenVAF, for records too long to run on transistors. It contains:
+
+- two ports, each a series branch of resistance and inductance with a capacitance across,
+- a differencer with its own current ratio and one pole on each side,
+- the z node's capacitance and conductance,
+- an OTA with four outputs, each beta_k IB tanh(vzd / 2VT) through one pole.
+
+Two models and the two capacitor arrays form the model biquad, connected as the transistor circuit is.
+
+The model bench fits the parameters at each corner from runs of the extracted core, biased by the real bias and DAC at code 4. It finds f0 and the tail currents in a closed-loop AC run, then holds each node of interest with an AC source at f0 in turn and reads the currents into every node. The port elements and the differencer ratios come from the port runs, the transconductance and pole of each OTA output from the z-node runs, and the z-node admittances from the remaining currents less C1 and C2. The bench also records the tail currents at every code, so that records at other codes scale the model's IB. It then simulates the model biquad and compares its f0 with that of the extracted core (row `model_f0`), and holds the model's own f0 at code 4 to 0.75 to 1.25 MHz (row `f0_model`).
+
+The model's agreement with the extracted core has no figure yet. The sign-off run above was made before the model bench existed, and at the commit of this datasheet the model does not compile with the OpenVAF of the project's machines, which refuses its parameter `ln` as a reserved word. Every figure that this datasheet gives from the model (the THD plot) is marked as such.
+
+## Known limits
+
+- The dynamic range misses the stretch goal of 50 dB at every corner, with 42.9 dB at tt, 40.69 dB at slow and 45.0 dB at fast (row `dr_stretch`). The row of 40 dB is met.
+- Drawing the full 0.1 uA from VCMI raises the gain at f0 by 0.60 dB at slow, above the 0.5 dB allowed for the pin limit in the design review.
+- The records that run on the model are not built yet, and the model's agreement with the extracted core is not measured (see Verilog-A model).
+- A 1 ms supply ramp at code 15 gives no figure at two hot crossings (fast devices at 85 C with VDD 3.6 V, and ss transistors with bcs passives at 85 C and 3.0 V). Both runs stop with "timestep too small" on an npn13G2 of the vbp line as the code level shifters flip. The same ramps pass at tt, slow and fast and at the other eight crossings.
+- The sign-off tool writes every row of the whole circuit as met "on the schematic", although the core is simulated from its extracted layout. The sources in this datasheet are set per row instead.
