@@ -2,6 +2,8 @@
 
 galpilot is a hard IP block for optical transceiver chips on IHP SG13G2. It is a continuous-time bandpass filter with a Q of 1 whose centre frequency is set by a 4-bit code, f0 = (2 + code)/6 MHz, and it extracts the pilot tone of the monitor-photodiode path. Two current-controlled current-differencing transconductance amplifiers (CCCDTAs) and two grounded cap_cmim capacitors form a transadmittance biquad. A PTAT bias generator sets every transconductance, so f0 depends on an rppd resistor and the MIM capacitors only. A test mode lets a production tester ring the filter and estimate f0 and Q from the ringing.
 
+The [galpilot datasheet](doc/datasheet.md) is the user guide. It gives the pins, the operating conditions, how to drive the filter, every row with its source and run, the test mode, the Verilog-A model and the known limits.
+
 ```
           CODE[3:0]  TEST                 (VDDD logic levels)
               |        |
@@ -26,7 +28,7 @@ INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
 
 ## Results
 
-Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the run of `signoff run signoff/galpilot.toml` on this commit. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
+Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 6d02da1. The circuits, benches and layout have not changed since then. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -49,7 +51,7 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | 0 us | 0 us | 0 us | extracted core |
 | Bias loop phase margin | at least 45 deg | 83.0 deg | 84.1 deg | 81.9 deg | extracted core |
 | vbp line loop phase margin (own row) | at least 45 deg | 89.4 deg | 89.4 deg | 89.5 deg | extracted core |
-| Model against extracted core, f0 | at most 3 % | not built yet | | | |
+| Model against extracted core, f0 | at most 3 % | not measured | | | model against extracted core |
 | Stretch: dynamic range | at least 50 dB | 42.9 dB (missed) | 40.69 dB (missed) | 45.0 dB (missed) | extracted core |
 
 The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz, where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
@@ -120,12 +122,12 @@ The crossings that the specification's ranges allow beyond the three corners are
 |---|---|
 | cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift |
 | benches/ | ngspice decks of the rows, the shared bench fixture and the design review deck |
-| galpilot/ | the test-mode estimator and the measurements that the benches run after ngspice |
+| galpilot/ | the test-mode estimator, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
 | layout/ | the script that draws the core, its picture script and the layout rule measurement |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
 | signoff/ | the configurations of the filter and of the drawn core, the locked limits copy and the pending list |
 | crossings/ | the configuration of the crossings, which adds corners to the sign-off configuration |
-| doc/ | the design review, the design failures and the crossings record |
+| doc/ | the datasheet and its plots, the design review, the design failures and the crossings record |
 
 ## Test mode
 
