@@ -8,13 +8,13 @@ import subprocess
 import sys
 
 import matplotlib
+import matplotlib.pyplot as plt
+import numpy as np
+
+from galpilot.estimate import estimate, skip_time
+from galpilot.records import read_figures, read_waveform, reporter
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from galpilot.estimate import estimate, skip_time  # noqa: E402
-from galpilot.records import read_figures, read_waveform, reporter  # noqa: E402
 
 CONFIG = "signoff/galpilot.toml"
 CORNER = "tt"
