@@ -28,7 +28,7 @@ INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
 
 ## Results
 
-Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 6d02da1. The circuits, benches and layout have not changed since then. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
+Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 6d02da1. The circuits and the layout have not changed since then, and the benches only gained the model bench and a data file of the ac bench for the plots. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -51,8 +51,11 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | 0 us | 0 us | 0 us | extracted core |
 | Bias loop phase margin | at least 45 deg | 83.0 deg | 84.1 deg | 81.9 deg | extracted core |
 | vbp line loop phase margin (own row) | at least 45 deg | 89.4 deg | 89.4 deg | 89.5 deg | extracted core |
-| Model against extracted core, f0 | at most 3 % | not measured | | | model against extracted core |
+| Model against extracted core, f0, code 4 (1) | at most 3 % | 0.061 % | 0.047 % | 0.089 % | model against extracted core |
+| Model's own f0, code 4 (own row) (1) | 0.75 to 1.25 MHz | 0.954 MHz | 0.795 MHz | 1.164 MHz | model |
 | Stretch: dynamic range | at least 50 dB | 42.9 dB (missed) | 40.69 dB (missed) | 45.0 dB (missed) | extracted core |
+
+(1) From the model bench, `signoff sim signoff/galpilot.toml model --corner C` on 926c2d9, which was built after the 6d02da1 run.
 
 The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz, where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
 
@@ -83,13 +86,19 @@ Your driving stage must take its common mode from VCMI, since the ports sit at a
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` builds the GDS of the core first, since every row simulates its extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
+The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core, since every row simulates its extraction, and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
 
 Set up and run the sign-off of the filter on a fresh machine:
 
     python3 -m pip install -r requirements.txt && make signoff
 
-KLayout must be on the PATH for `make gds`, as it is on the project's machines.
+KLayout must be on the PATH for `make gds`, and OpenVAF for `make osdi`, as they are on the project's machines.
+
+Set up and run the tests of the Python code:
+
+    python3 -m pip install -r requirements.txt && make test
+
+`bash .ci/run` does both and prints signoff/pending. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines.
 
 ## Layout
 
@@ -107,12 +116,6 @@ In the extracted netlist an inner net x1/cp is named x1_cp, so a bench probes it
 layout/rules.py measures two rules of the kit that its own deck checks only in part. It prints the largest distance from any point of an N+ area outside a well to a substrate tie (LU.b, at most 20 um) and the least space beside each class of wide metal line, and runs as the rules bench of signoff/core.toml.
 
 ![Drawn core](doc/core_layout.png)
-
-Set up and run the tests of the Python code:
-
-    python3 -m pip install -r requirements.txt && make test
-
-`bash .ci/run` does both and prints signoff/pending. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines.
 
 The crossings that the specification's ranges allow beyond the three corners are run outside CI, each block with its shortest bench, by `make crossings`. It takes about half an hour on three cores and rewrites doc/crossings.md with every figure and break.
 
