@@ -47,10 +47,10 @@ def one_pole(value, omega):
 
 
 def port(admittance, omega):
-    """Return rp, lp and cp of a port: a series R-L branch with C across.
+    """Return rp, lsp and cp of a port: a series R-L branch with C across.
 
     One complex admittance fixes two elements, so a capacitive port gets
-    rp and cp, and an inductive one (a common-base emitter) rp and lp.
+    rp and cp, and an inductive one (a common-base emitter) rp and lsp.
     """
     if not cmath.isfinite(admittance) or admittance.real <= 0:
         raise ModelError(f"port admittance {admittance} has no positive conductance")
@@ -90,7 +90,7 @@ def differencer(into_port, into_z, drives, omega):
     alpha_n = (a * into_z[minus] - c * into_z[plus]) / determinant
     alphap, taup = one_pole(alpha_p, omega)
     alphan, taun = one_pole(alpha_n, omega)
-    return {"rp": rp, "rn": rn, "lp": lp, "ln": ln, "cp": cp, "cn": cn,
+    return {"rp": rp, "rn": rn, "lsp": lp, "lsn": ln, "cp": cp, "cn": cn,
             "alphap": alphap, "alphan": alphan, "taup": taup, "taun": taun}
 
 
@@ -156,7 +156,7 @@ def check_models(models):
         for key in ("rp", "rn", "ib"):
             if model[key] <= 0:
                 raise ModelError(f"{name}.{key} = {model[key]:.4g} must be positive")
-        for key in ("lp", "ln", "cp", "cn", "cz", "gz") + tuple(k for k in model if k.startswith("tau")):
+        for key in ("lsp", "lsn", "cp", "cn", "cz", "gz") + tuple(k for k in model if k.startswith("tau")):
             if model[key] < 0:
                 raise ModelError(
                     f"{name}.{key} = {model[key]:.4g} is negative, a lead that one pole can't fit")

@@ -10,11 +10,11 @@ module cccdta(p, n, z, ref, o1, o2, o3, o4);
     // normalised states: port branches, differencer paths and output poles
     electrical up, un, xp, xn, x1, x2, x3, x4;
 
-    // ports, each a branch of rp and lp in series with cp across
+    // ports, each a branch of rp and lsp in series with cp across
     parameter real rp = 3.2e3 from (0:inf);
     parameter real rn = 3.2e3 from (0:inf);
-    parameter real lp = 0 from [0:inf);
-    parameter real ln = 0 from [0:inf);
+    parameter real lsp = 0 from [0:inf);
+    parameter real lsn = 0 from [0:inf);
     parameter real cp = 0 from [0:inf);
     parameter real cn = 0 from [0:inf);
 
@@ -42,11 +42,11 @@ module cccdta(p, n, z, ref, o1, o2, o3, o4);
     real ip, in, t;
 
     analog begin
-        // port branches, rp ip + lp dip/dt = v, with ip = ib V(up)
+        // port branches, rp ip + lsp dip/dt = v, with ip = ib V(up)
         I(up) <+ V(up) - V(p) / (rp * ib);
-        I(up) <+ (lp / rp) * ddt(V(up));
+        I(up) <+ (lsp / rp) * ddt(V(up));
         I(un) <+ V(un) - V(n) / (rn * ib);
-        I(un) <+ (ln / rn) * ddt(V(un));
+        I(un) <+ (lsn / rn) * ddt(V(un));
         ip = ib * V(up);
         in = ib * V(un);
         I(p) <+ ip + cp * ddt(V(p));
