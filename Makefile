@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OPENVAF ?= openvaf
 
-.PHONY: all test gds osdi signoff crossings clean
+.PHONY: all test gds osdi signoff crossings sweep clean
 
 all: test gds osdi
 
@@ -44,6 +44,11 @@ signoff: gds osdi
 # It is kept out of CI and make signoff. It fails when a crossing breaks, and writes the document all the same.
 crossings:
 	$(PYTHON) -m galpilot.crossings --config crossings/crossings.toml --document doc/crossings.md
+
+# long records on the CCCDTA model, written to doc/records
+# It is kept out of CI and make signoff. It fails when a point fails, and writes the records all the same.
+sweep: gds osdi
+	$(PYTHON) -m galpilot.sweep --out build/sweep --records doc/records
 
 clean:
 	rm -rf build
