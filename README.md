@@ -114,6 +114,10 @@ Set up and run the tests of the Python code:
 
 The crossings that the specification's ranges allow beyond the three corners are run outside CI, each block with its shortest bench, by `make crossings`. It takes about half an hour on three cores and rewrites doc/crossings.md with every figure and break.
 
+## Records
+
+The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`.
+
 ## Contents
 
 | Folder | Holds |
@@ -125,7 +129,7 @@ The crossings that the specification's ranges allow beyond the three corners are
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
 | signoff/ | the configurations of the filter and of the drawn core, the locked limits copy and the pending list |
 | crossings/ | the configuration of the crossings, which adds corners to the sign-off configuration |
-| doc/ | the design review, the design failures and the crossings record |
+| doc/ | the design review, the design failures, the crossings record and the model records (doc/records) |
 
 ## Test mode
 
