@@ -486,8 +486,8 @@ def failed(why):
 def collect(points, results):
     for (kind, corner, key), future in points.items():
         figures, why = future.result()
-        if why:
-            progress(f"{kind} {key} at {corner} failed: {why}")
+        label = f"{kind} {key:.3f}" if isinstance(key, float) else f"{kind} {key}"
+        progress(f"{label} at {corner} " + (f"failed: {why}" if why else "done"))
         results[kind].setdefault(corner, {})[key] = (figures, why)
 
 
@@ -526,6 +526,10 @@ def opening(title, commit, date, transistor, at_fit_code):
                      f"Every other parameter stays as fitted at code {FIT_CODE}.")
     lines.append("")
     return lines
+
+
+NONLINEARITY = ("Note that the model's only nonlinearity is the tanh of each OTA. Its ports, differencers "
+                "and output copies are linear, so it can read less distortion than the extracted core.")
 
 
 def cell(result, text):
@@ -609,6 +613,7 @@ def amplitude_record(results, corners, commit, date):
               "differential amplitude through the 1 kOhm source resistors. THD counts harmonics 2 "
               f"to 10 of the output current over the last {CYCLES} of {RUN_CYCLES} periods, as the "
               "thd bench does. The same figures are written to thd_amplitude.csv by the same run.", "",
+              NONLINEARITY, "",
               "| Amplitude (mV peak) |" + "".join(f" THD {corner} (dB) |" for corner in corners),
               "|---|" + "---|" * len(corners)]
     failures, rows = [], []
@@ -648,7 +653,7 @@ def frequency_record(results, corners, commit, date):
     lines = opening("THD over frequency", commit, date, False, True)
     lines += [f"A {TONE_MV} mV peak differential tone is applied at multiples of the model's own f0 at "
               "code 4 at each corner. THD counts harmonics 2 to 10 of the output current over the last "
-              f"{CYCLES} of {RUN_CYCLES} periods, as the thd bench does.", "",
+              f"{CYCLES} of {RUN_CYCLES} periods, as the thd bench does.", "", NONLINEARITY, "",
               "| Tone (times f0) |" + "".join(f" THD {corner} (dB) |" for corner in corners),
               "|---|" + "---|" * len(corners)]
     failures = []
@@ -676,8 +681,9 @@ def spectrum_record(results, commit, date):
               f"after {SETTLE_S * 1e6:g} us of settling, which gives bins of {1e-3 / WINDOW_S:g} kHz, "
               f"with the simulator's output at {SPECTRUM_STEP_S * 1e9:g} ns steps. "
               f"The mixing products are searched up to order {PRODUCT_ORDER}, and the "
-              f"{LISTED_PRODUCTS} largest are listed. The largest other bin, which is none of these lines, "
-              "shows the numerical floor, and a line under it is marked.", ""]
+              f"{LISTED_PRODUCTS} largest are listed. The largest other bin is the largest line that none of "
+              "these explains. A line under it is marked, because it can't be told from products of "
+              "higher order or from the numerical floor.", ""]
     failures = []
     model = results["spectrum"].get(SPECTRUM_CORNER, {}).get(FIT_CODE, (None, f"not run at {SPECTRUM_CORNER}"))
     if model[1]:
