@@ -8,6 +8,7 @@ import math
 import os
 import re
 import shlex
+import shutil
 import subprocess
 import sys
 
@@ -325,8 +326,8 @@ def signoff_sim(bench, corner, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", out]
     progress(f"start {shlex.join(command)}")
+    fresh_folder(out)
     done = subprocess.run(command, capture_output=True, text=True, check=False)
-    os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "sim.log"), "w", encoding="utf-8") as stream:
         stream.write(f"$ {shlex.join(command)}\n{done.stdout}{done.stderr}")
     folder = os.path.join(out, "spec", bench, corner)
@@ -334,6 +335,13 @@ def signoff_sim(bench, corner, out):
         raise SweepError(f"signoff sim {bench} at {corner} stopped with exit {done.returncode}")
     progress(f"done {bench} at {corner}")
     return folder
+
+
+def fresh_folder(folder):
+    """Empty a run folder, so that a failed run leaves no figures of an earlier one."""
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
 
 
 def read_text(path):
@@ -387,7 +395,7 @@ def point_folder(out, corner, name):
 
 def response_point(out, bench, corner, code):
     folder = point_folder(out, corner, f"code{code:02d}")
-    os.makedirs(folder, exist_ok=True)
+    fresh_folder(folder)
     library = os.path.join(folder, "model.lib")
     with open(library, "w", encoding="utf-8") as stream:
         stream.write(library_at(bench["record"], code))
@@ -398,7 +406,7 @@ def response_point(out, bench, corner, code):
 
 def tone_point(out, bench, corner, name, amplitude, frequency):
     folder = point_folder(out, corner, name)
-    os.makedirs(folder, exist_ok=True)
+    fresh_folder(folder)
     library = os.path.join(folder, "model.lib")
     with open(library, "w", encoding="utf-8") as stream:
         stream.write(library_at(bench["record"], FIT_CODE))
@@ -410,7 +418,7 @@ def tone_point(out, bench, corner, name, amplitude, frequency):
 
 def spectrum_point(out, bench, corner):
     folder = point_folder(out, corner, "spectrum")
-    os.makedirs(folder, exist_ok=True)
+    fresh_folder(folder)
     library = os.path.join(folder, "model.lib")
     with open(library, "w", encoding="utf-8") as stream:
         stream.write(library_at(bench["record"], FIT_CODE))

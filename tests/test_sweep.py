@@ -412,3 +412,63 @@ def test_records_say_where_the_figures_come_from(tmp_path):
     spectrum = (tmp_path / "spectrum.md").read_text()
     assert "| Pilot rejection (dB) | 14.0 | 18.2 |" in spectrum
     assert "| f_pilot - 2f_low | 0.8 |" in spectrum
+
+
+# Sweep
+
+def fake_benches(monkeypatch, broken_corner=None, broken_code=None):
+    """Replace every simulation of the sweep with fixed figures."""
+    def model_bench(out, corner):
+        if corner == broken_corner:
+            raise SweepError("signoff sim model at slow stopped with exit 2")
+        return {"record": model_record(), "header": "header.spice", "spiceinit": "spice"}
+
+    def response_point(out, bench, corner, code):
+        if code == broken_code:
+            raise SweepError("no figure fr_f0_hz")
+        return (2 + code) / 6 * 1e6, 1.0
+
+    monkeypatch.setattr(sweep, "model_bench", model_bench)
+    monkeypatch.setattr(sweep, "response_point", response_point)
+    monkeypatch.setattr(sweep, "ac_bench", lambda out, corner: {code: (1e6, 1.0) for code in (0, 4, 15)})
+    monkeypatch.setattr(sweep, "thd_bench", lambda out, corner: -52.8)
+    monkeypatch.setattr(sweep, "pilot_bench", lambda out, corner: (0.17, 1.37, 0.12, 18.2))
+    monkeypatch.setattr(sweep, "tone_point",
+                        lambda out, bench, corner, name, amplitude, frequency: -frequency / 1e5)
+    monkeypatch.setattr(sweep, "spectrum_point", lambda out, bench, corner: ["lines"])
+
+
+def test_sweep_keeps_every_point_of_a_failed_model_bench(tmp_path, monkeypatch):
+    print("running a sweep with the slow model bench failed")
+    fake_benches(monkeypatch, broken_corner="slow")
+    results = sweep.sweep(str(tmp_path), ("tt", "slow", "fast"))
+    for kind, count in (("codes", 16), ("amplitude", len(sweep.AMPLITUDES_MV)),
+                        ("frequency", len(sweep.FREQUENCY_RATIOS))):
+        assert len(results[kind]["slow"]) == count
+        assert all(figures is None and "exit 2" in why for figures, why in results[kind]["slow"].values())
+        assert all(why is None for _, why in results[kind]["tt"].values())
+    assert results["codes"]["fast"][15] == ((17 / 6 * 1e6, 1.0), None)
+    # tone_point gives minus the tone in units of 100 kHz, and f0 at code 4 is 1 MHz
+    assert results["frequency"]["tt"][2.0][0] == pytest.approx(-20)
+    assert results["frequency"]["tt"][0.5][0] == pytest.approx(-5)
+    assert results["amplitude"]["tt"][40][0] == pytest.approx(-10)
+    assert results["spectrum"]["tt"][4] == (["lines"], None)
+    assert results["pilot_bench"]["tt"][0][3] == 18.2
+
+
+def test_sweep_fails_the_thd_points_without_f0_at_code_4(tmp_path, monkeypatch):
+    fake_benches(monkeypatch, broken_code=4)
+    results = sweep.sweep(str(tmp_path), ("tt",))
+    assert results["codes"]["tt"][4] == (None, "no figure fr_f0_hz")
+    assert results["codes"]["tt"][5][1] is None
+    for kind in ("amplitude", "frequency"):
+        assert all(why == "no f0 at code 4: no figure fr_f0_hz" for _, why in results[kind]["tt"].values())
+    assert results["spectrum"]["tt"][4] == (["lines"], None)
+
+
+def test_fresh_folder_leaves_no_earlier_file(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "wave.txt").write_text("0 1\n")
+    sweep.fresh_folder(str(folder))
+    assert list(folder.iterdir()) == []
