@@ -23,6 +23,8 @@ TESTMODE_FOLDER = "build/plots/testmode"
 COMMIT_FILE = "build/plots/commit.txt"
 THD_RECORD = "doc/records/thd_amplitude.csv"
 THD_COLUMNS = ["corner", "amplitude_mv", "thd_db"]
+THD_CHECKS = "doc/records/thd_amplitude_checks.csv"
+CHECK_COLUMNS = ["corner", "amplitude_mv", "thd_db", "bench"]
 THD_LIMIT_DB = -40
 THD_AMPLITUDE_MV = 10
 CODES = (0, 4, 15)
@@ -140,11 +142,49 @@ def read_thd_record(path):
     return result
 
 
-def plot_thd(record, output):
+def read_thd_checks(path):
+    """Return the extracted-core points of the THD plot as (corner, amplitude, thd, bench)."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path} not found: the THD record of the model has not been written")
+    points = []
+    with open(path, encoding="utf-8", newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != CHECK_COLUMNS:
+            raise PlotError(f"{path}: header {header} is not {CHECK_COLUMNS}")
+        for number, fields in enumerate(reader, start=2):
+            if not fields:
+                continue
+            if len(fields) != len(CHECK_COLUMNS):
+                raise PlotError(f"{path} line {number}: {len(fields)} fields, expected 4")
+            try:
+                amplitude, thd = float(fields[1]), float(fields[2])
+            except ValueError:
+                raise PlotError(f"{path} line {number}: no figure: {fields}") from None
+            if not fields[0] or not fields[3] or not math.isfinite(amplitude) \
+                    or not math.isfinite(thd) or amplitude <= 0:
+                raise PlotError(f"{path} line {number}: unusable point {fields}")
+            points.append((fields[0], amplitude, thd, fields[3]))
+    if not points:
+        raise PlotError(f"{path} holds no points")
+    return points
+
+
+def plot_thd(record, checks, output):
     curves = read_thd_record(record)
+    points = read_thd_checks(checks)
     figure, axes = plt.subplots(figsize=SIZE)
+    colours = {}
     for corner, (amplitude, thd) in curves.items():
-        axes.plot(amplitude, thd, marker="o", markersize=3, label=corner)
+        line, = axes.plot(amplitude, thd, marker="o", markersize=3, label=f"model, {corner}")
+        colours[corner] = line.get_color()
+
+    # extracted-core check points in the colour of their corner
+    for corner, amplitude, thd, bench in points:
+        axes.plot(amplitude, thd, marker="x", markersize=8, linestyle="none",
+                  color=colours.get(corner, "black"))
+    axes.plot([], [], marker="x", linestyle="none", color="black",
+              label="extracted core (dr, thd benches)")
     axes.axhline(THD_LIMIT_DB, color="black", linestyle="--", linewidth=0.8,
                  label=f"limit at {THD_AMPLITUDE_MV} mV, {THD_LIMIT_DB} dB")
     axes.axvline(THD_AMPLITUDE_MV, color="black", linestyle=":", linewidth=0.8)
@@ -198,6 +238,8 @@ def main(arguments=None):
                         help="read the runs already under build/plots instead of simulating")
     parser.add_argument("--thd-record", default=THD_RECORD,
                         help=f"THD record of the model (default {THD_RECORD})")
+    parser.add_argument("--thd-checks", default=THD_CHECKS,
+                        help=f"extracted-core points of the THD plot (default {THD_CHECKS})")
     parser.add_argument("--out", default="doc", help="folder of the PNG files")
     options = parser.parse_args(arguments)
     try:
@@ -214,7 +256,8 @@ def main(arguments=None):
             label = f"signoff sim on {stream.read().strip()}"
         plot_response(os.path.join(options.out, "response.png"), label)
         plot_testmode(os.path.join(options.out, "testmode_ringing.png"), label)
-        plot_thd(options.thd_record, os.path.join(options.out, "thd_amplitude.png"))
+        plot_thd(options.thd_record, options.thd_checks,
+                 os.path.join(options.out, "thd_amplitude.png"))
     except (OSError, ValueError, PlotError) as error:
         progress(f"error: {error}")
         return 1

@@ -14,6 +14,7 @@ import sys
 
 import numpy as np
 
+from galpilot.dr import THD_LIMIT_DB, crossing
 from galpilot.model import RESPONSE, biquad_subckt, model_card
 from galpilot.records import read_waveform, reporter
 from galpilot.spectrum import last_window, thd_db
@@ -383,6 +384,11 @@ def thd_bench(out, corner):
     return printed(read_text(os.path.join(folder, "post.log")), ("thd_db",))[0]
 
 
+def dr_bench(out, corner):
+    folder = signoff_sim("dr", corner, os.path.join(out, f"dr-{corner}"))
+    return printed(read_text(os.path.join(folder, "post.log")), ("amp_mv",))[0]
+
+
 def pilot_bench(out, corner):
     folder = signoff_sim("pilot", corner, os.path.join(out, f"pilot-{corner}"))
     return printed(read_text(os.path.join(folder, "post.log")),
@@ -434,12 +440,14 @@ def sweep(out, corners):
 
     Each result is (figures, None) or (None, why it failed).
     """
-    results = {"model": {}, "ac": {}, "thd_bench": {}, "pilot_bench": {},
+    results = {"model": {}, "ac": {}, "dr_bench": {}, "thd_bench": {}, "pilot_bench": {},
                "codes": {}, "amplitude": {}, "frequency": {}, "spectrum": {}}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # model benches, then the transistor check points
         benches = {corner: pool.submit(attempt, model_bench, out, corner) for corner in corners}
         checks = {("ac", corner): pool.submit(attempt, ac_bench, out, corner) for corner in corners}
+        for corner in corners:
+            checks[("dr_bench", corner)] = pool.submit(attempt, dr_bench, out, corner)
         if SPECTRUM_CORNER in corners:
             for kind, task in (("thd_bench", thd_bench), ("pilot_bench", pilot_bench)):
                 checks[(kind, SPECTRUM_CORNER)] = pool.submit(attempt, task, out, SPECTRUM_CORNER)
@@ -635,8 +643,22 @@ def amplitude_record(results, corners, commit, date):
                 failures.append((f"{amplitude} mV, {corner}", result[1]))
         lines.append(row)
 
-    lines += ["", "## Check point on the extracted core", "",
+    lines += ["", "## Check points on the extracted core", "",
+              f"The amplitude at {THD_LIMIT_DB:g} dB THD is interpolated in dB against the log of "
+              "the amplitude, for the model from the points above and for the extracted core by "
+              "the dr bench from its own runs. The THD at 10 mV comes from the thd bench.", "",
               "| Point | Model | Extracted core |", "|---|---|---|"]
+    checks = []
+    for corner in corners:
+        transistor = results["dr_bench"].get(corner, (None, "dr bench not run"))
+        if transistor[1]:
+            failures.append((f"dr bench, {corner}", transistor[1]))
+        model = model_crossing(results["amplitude"][corner])
+        if model[1]:
+            failures.append((f"model at {THD_LIMIT_DB:g} dB, {corner}", model[1]))
+        lines.append(f"| Amplitude at {THD_LIMIT_DB:g} dB THD, {corner} (mV peak) | "
+                     f"{cell(model, lambda f: f'{f:.1f}')} | {cell(transistor, lambda f: f'{f:.1f}')} |")
+        checks.append((corner, transistor, THD_LIMIT_DB, "dr"))
     for corner in corners:
         if corner not in results["thd_bench"]:
             continue
@@ -646,8 +668,36 @@ def amplitude_record(results, corners, commit, date):
         model = results["amplitude"][corner][TONE_MV]
         lines.append(f"| THD, {TONE_MV} mV at f0, {corner} (dB) | {cell(model, lambda f: f'{f:.1f}')} | "
                      f"{cell(transistor, lambda f: f'{f:.1f}')} |")
-    lines.append("")
-    return "\n".join(lines + failure_lines(failures)), failures, rows
+        checks.append((corner, (TONE_MV, None) if not transistor[1] else transistor,
+                       transistor[0], "thd"))
+    lines += ["", "Near the -40 dB point the model follows the extracted core, since the OTAs' "
+              "third-order terms dominate there. At small amplitudes the extracted core shows "
+              "lower-order distortion that the symmetric model does not have.", ""]
+    return "\n".join(lines + failure_lines(failures)), failures, rows, checks
+
+
+def model_crossing(points):
+    """Return (amplitude in mV at the THD limit, None) from the model's points, or (None, why)."""
+    missing = [amplitude for amplitude in AMPLITUDES_MV if points[amplitude][1]]
+    if missing:
+        return None, f"no THD at {', '.join(str(amplitude) for amplitude in missing)} mV"
+    try:
+        amplitude = crossing([amplitude * 1e-3 for amplitude in AMPLITUDES_MV],
+                             [points[amplitude][0] for amplitude in AMPLITUDES_MV])
+    except ValueError as error:
+        return None, str(error)
+    return amplitude * 1e3, None
+
+
+def checks_csv(checks):
+    """Return the extracted-core check points of the THD plot as CSV."""
+    lines = ["corner,amplitude_mv,thd_db,bench"]
+    for corner, (amplitude, why), thd, bench in checks:
+        if why or thd is None:
+            lines.append(f"{corner},failed,failed,{bench}")
+        else:
+            lines.append(f"{corner},{amplitude:.2f},{thd:.2f},{bench}")
+    return "\n".join(lines) + "\n"
 
 
 def amplitude_csv(rows):
@@ -752,9 +802,10 @@ def write_records(results, corners, folder, commit, date):
     text, found = response_record(results, corners, commit, date)
     write(os.path.join(folder, "response.md"), text)
     failures += found
-    text, found, rows = amplitude_record(results, corners, commit, date)
+    text, found, rows, checks = amplitude_record(results, corners, commit, date)
     write(os.path.join(folder, "thd_amplitude.md"), text)
     write(os.path.join(folder, "thd_amplitude.csv"), amplitude_csv(rows))
+    write(os.path.join(folder, "thd_amplitude_checks.csv"), checks_csv(checks))
     failures += found
     text, found = frequency_record(results, corners, commit, date)
     write(os.path.join(folder, "thd_frequency.md"), text)

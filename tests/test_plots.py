@@ -2,7 +2,7 @@
 
 import pytest
 
-from galpilot.plots import PlotError, read_thd_record
+from galpilot.plots import PlotError, read_thd_checks, read_thd_record
 
 HEADER = "corner,amplitude_mv,thd_db\n"
 
@@ -41,3 +41,31 @@ def test_missing_record_fails(tmp_path):
 def test_garbled_record_fails(tmp_path, text, message):
     with pytest.raises(PlotError, match=message):
         read_thd_record(record(tmp_path, text))
+
+
+CHECK_HEADER = "corner,amplitude_mv,thd_db,bench\n"
+
+
+def test_checks_are_read_in_their_order(tmp_path):
+    path = tmp_path / "checks.csv"
+    path.write_text(CHECK_HEADER + "slow,20.70,-40.00,dr\ntt,10.00,-52.80,thd\n")
+    assert read_thd_checks(str(path)) == [("slow", 20.7, -40.0, "dr"), ("tt", 10.0, -52.8, "thd")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner,amplitude_mv,thd_db\ntt,10,-52.8\n", "header"),
+    (CHECK_HEADER + "tt,failed,failed,dr\n", "no figure"),
+    (CHECK_HEADER + "tt,10,-52.8\n", "3 fields"),
+    (CHECK_HEADER + "tt,-10,-52.8,thd\n", "unusable"),
+    (CHECK_HEADER, "no points"),
+])
+def test_garbled_checks_fail(tmp_path, text, message):
+    path = tmp_path / "checks.csv"
+    path.write_text(text)
+    with pytest.raises(PlotError, match=message):
+        read_thd_checks(str(path))
+
+
+def test_missing_checks_fail(tmp_path):
+    with pytest.raises(PlotError, match="not found"):
+        read_thd_checks(str(tmp_path / "checks.csv"))

@@ -364,7 +364,7 @@ def test_largest_difference_of_nothing_is_none():
 
 def fake_results(corners, broken_corner=None):
     """Return results of a whole sweep, with one corner's model bench failed."""
-    results = {"model": {}, "ac": {}, "thd_bench": {"tt": (-52.8, None)},
+    results = {"model": {}, "ac": {}, "dr_bench": {}, "thd_bench": {"tt": (-52.8, None)},
                "pilot_bench": {"tt": ((0.17, 1.37, 0.12, 18.2), None)},
                "codes": {}, "amplitude": {}, "frequency": {}, "spectrum": {}}
     for corner in corners:
@@ -372,11 +372,12 @@ def fake_results(corners, broken_corner=None):
         results["model"][corner] = (None, why) if why else ({}, None)
         results["codes"][corner] = {code: (None, why) if why else (((2 + code) / 6 * 1e6, 1.0), None)
                                     for code in range(16)}
-        results["amplitude"][corner] = {amplitude: (None, why) if why else (-80 + amplitude, None)
+        results["amplitude"][corner] = {amplitude: (None, why) if why else (-80 + 1.5 * amplitude, None)
                                         for amplitude in sweep.AMPLITUDES_MV}
         results["frequency"][corner] = {ratio: (None, why) if why else (-60.0, None)
                                         for ratio in sweep.FREQUENCY_RATIOS}
         results["ac"][corner] = ({code: ((2 + code) / 6 * 1e6 * 1.01, 0.99) for code in (0, 4, 15)}, None)
+        results["dr_bench"][corner] = (24.0, None)
     results["spectrum"]["tt"] = {4: (spectrum_of((0.2e-6, 1e-6, 0.1e-6), [(0.8e6, 3e-9)]), None)}
     return results
 
@@ -386,7 +387,8 @@ def test_records_keep_every_failed_point(tmp_path):
     corners = ("tt", "slow", "fast")
     failures = sweep.write_records(fake_results(corners, "slow"), corners, str(tmp_path),
                                    "abc1234", "2026-12-25")
-    assert len(failures) == 16 + len(sweep.AMPLITUDES_MV) + len(sweep.FREQUENCY_RATIOS)
+    # every point of slow, and the model's -40 dB amplitude there
+    assert len(failures) == 16 + len(sweep.AMPLITUDES_MV) + len(sweep.FREQUENCY_RATIOS) + 1
     response = (tmp_path / "response.md").read_text()
     assert response.count("| failed |") >= 16
     assert "model, code 15, slow | model bench failed: exit 2" in response
@@ -394,8 +396,15 @@ def test_records_keep_every_failed_point(tmp_path):
     assert rows[0] == "corner,amplitude_mv,thd_db"
     assert len(rows) == 1 + 3 * len(sweep.AMPLITUDES_MV)
     assert "slow,10,failed" in rows
-    assert "tt,10,-70.00" in rows
-    assert "fast,40,-40.00" in rows
+    assert "tt,10,-65.00" in rows
+    assert "fast,40,-20.00" in rows
+    checks = (tmp_path / "thd_amplitude_checks.csv").read_text().splitlines()
+    assert checks == ["corner,amplitude_mv,thd_db,bench", "tt,24.00,-40.00,dr",
+                      "slow,24.00,-40.00,dr", "fast,24.00,-40.00,dr", "tt,10.00,-52.80,thd"]
+    amplitude = (tmp_path / "thd_amplitude.md").read_text()
+    assert "| Amplitude at -40 dB THD, slow (mV peak) | failed | 24.0 |" in amplitude
+    # -50 dB at 20 mV and -35 dB at 30 mV put the crossing two thirds of the way in log
+    assert "| Amplitude at -40 dB THD, tt (mV peak) | 26.2 | 24.0 |" in amplitude
 
 
 def test_records_say_where_the_figures_come_from(tmp_path):
@@ -432,6 +441,7 @@ def fake_benches(monkeypatch, broken_corner=None, broken_code=None):
     monkeypatch.setattr(sweep, "response_point", response_point)
     monkeypatch.setattr(sweep, "ac_bench", lambda out, corner: {code: (1e6, 1.0) for code in (0, 4, 15)})
     monkeypatch.setattr(sweep, "thd_bench", lambda out, corner: -52.8)
+    monkeypatch.setattr(sweep, "dr_bench", lambda out, corner: 24.0)
     monkeypatch.setattr(sweep, "pilot_bench", lambda out, corner: (0.17, 1.37, 0.12, 18.2))
     monkeypatch.setattr(sweep, "tone_point",
                         lambda out, bench, corner, name, amplitude, frequency: -frequency / 1e5)
@@ -472,3 +482,21 @@ def test_fresh_folder_leaves_no_earlier_file(tmp_path):
     (folder / "wave.txt").write_text("0 1\n")
     sweep.fresh_folder(str(folder))
     assert list(folder.iterdir()) == []
+
+
+def test_model_crossing_interpolates_in_log_amplitude():
+    print("finding the -40 dB amplitude of the model's points")
+    points = {amplitude: (-80 + amplitude, None) for amplitude in sweep.AMPLITUDES_MV}
+    points[30], points[40] = (-50.0, None), (-30.0, None)
+    amplitude, why = sweep.model_crossing(points)
+    assert why is None
+    # half way from -50 dB at 30 mV to -30 dB at 40 mV, in log of the amplitude
+    assert amplitude == pytest.approx(10 ** ((math.log10(30) + math.log10(40)) / 2))
+
+
+def test_model_crossing_fails_without_a_crossing_or_a_point():
+    points = {amplitude: (-90.0, None) for amplitude in sweep.AMPLITUDES_MV}
+    assert sweep.model_crossing(points)[0] is None
+    points[6] = (None, "ngspice exited with 1")
+    figure, why = sweep.model_crossing(points)
+    assert figure is None and "6 mV" in why
