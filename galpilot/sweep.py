@@ -670,9 +670,9 @@ def amplitude_record(results, corners, commit, date):
                      f"{cell(transistor, lambda f: f'{f:.1f}')} |")
         checks.append((corner, (TONE_MV, None) if not transistor[1] else transistor,
                        transistor[0], "thd"))
-    lines += ["", "Near the -40 dB point the model follows the extracted core, since the OTAs' "
-              "third-order terms dominate there. At small amplitudes the extracted core shows "
-              "lower-order distortion that the symmetric model does not have.", ""]
+    lines += ["", "Note that the model is symmetric and its only nonlinearity is the OTAs' tanh, so "
+              "it has no even-order distortion. Compare its small-amplitude figures with the "
+              "extracted core's 10 mV point before you use them.", ""]
     return "\n".join(lines + failure_lines(failures)), failures, rows, checks
 
 

@@ -121,7 +121,7 @@ The crossings that the specification's ranges allow beyond the three corners are
 
 ## Records
 
-The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`.
+The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, dr, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`.
 
 ## Contents
 
