@@ -199,7 +199,7 @@ The model biquad and the extracted core agree as follows at code 4, where the mo
 
 The extracted core in this bench has no test block or level shifters around it, so its f0 differs slightly from the ac bench's. The fitted parameters are written to model.lib and model.json in the bench's run folder. You can include model.lib in your own decks with the kit's models and the compiled model (`make osdi`, build/osdi/cccdta.osdi) loaded. The model keeps only the OTAs' tanh as its nonlinearity, because its ports and differencer are linear, so its THD is an estimate of the OTAs' share alone.
 
-The records under doc/records run on the model (`make sweep`): f0 and Q at all 16 codes at the three corners, THD over amplitude and over frequency at code 4, and a 200 us output spectrum with the pilot and two out-of-band tones. At codes other than 4 the records move only the tail currents of the two models, to those that the extracted core draws at that code, and keep every other parameter as fitted at code 4. Against the ac bench on the extracted core, the model's f0 is 0.5 to 0.7 percent low at code 0 and 0.9 to 1.7 percent high at code 15, and its Q at code 15 is 0.04 high at every corner (record of f0 and Q over the code), because the poles of the mirrors move with the current while the model's stay where they were fitted.
+The records under doc/records run on the model (`make sweep`): f0 and Q at all 16 codes at the three corners, THD over amplitude and over frequency at code 4, and a 200 us output spectrum with the pilot and two out-of-band tones. At codes other than 4 the records move only the tail currents of the two models, to those that the extracted core draws at that code, and keep every other parameter as fitted at code 4. Against the ac bench on the extracted core, the model's f0 is 0.5 to 0.7 percent low at code 0 and 0.9 to 1.7 percent high at code 15, and its Q at code 15 is 0.04 high at every corner (record of f0 and Q over the code), probably because the poles of the mirrors move with the current while the model's stay where they were fitted.
 
 ## Known limits
 
