@@ -708,7 +708,7 @@ def amplitude_csv(rows):
 
 
 def frequency_record(results, corners, commit, date):
-    lines = opening("THD over frequency", commit, date, False, True)
+    lines = opening("THD over frequency", commit, date, True, True)
     lines += [f"A {TONE_MV} mV peak differential tone is applied at multiples of the model's own f0 at "
               "code 4 at each corner. THD counts harmonics 2 to 10 of the output current over the last "
               f"{CYCLES} of {RUN_CYCLES} periods, as the thd bench does.", "", NONLINEARITY, "",
@@ -726,6 +726,21 @@ def frequency_record(results, corners, commit, date):
     lines += ["", "| Corner | f0 of the model at code 4 (MHz) |", "|---|---|"]
     for corner in corners:
         lines.append(f"| {corner} | {cell(results['codes'][corner][FIT_CODE], lambda f: f'{f[0] / 1e6:.4f}')} |")
+
+    # check at f0, the only tone that the thd bench plays
+    lines += ["", "## Check point on the extracted core", "",
+              "The thd bench plays its tone at the f0 that its own AC run finds, so only the point at "
+              "f0 can be compared.", "",
+              "| Point | Model | Extracted core |", "|---|---|---|"]
+    for corner in corners:
+        if corner not in results["thd_bench"]:
+            continue
+        transistor = results["thd_bench"][corner]
+        if transistor[1]:
+            failures.append((f"thd bench, {corner}", transistor[1]))
+        model = results["frequency"][corner][1.0]
+        lines.append(f"| THD, {TONE_MV} mV at f0, {corner} (dB) | {cell(model, lambda f: f'{f:.1f}')} | "
+                     f"{cell(transistor, lambda f: f'{f:.1f}')} |")
     lines.append("")
     return "\n".join(lines + failure_lines(failures)), failures
 

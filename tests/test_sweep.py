@@ -418,6 +418,8 @@ def test_records_say_where_the_figures_come_from(tmp_path):
     response = (tmp_path / "response.md").read_text()
     assert "only the tail current ib of each model is moved" in response
     assert "| tt | 15 | 2.8333 | 2.8617 | -0.99 % | 1.000 | 0.990 |" in response
+    frequency = (tmp_path / "thd_frequency.md").read_text()
+    assert "| THD, 10 mV at f0, tt (dB) | -60.0 | -52.8 |" in frequency
     spectrum = (tmp_path / "spectrum.md").read_text()
     assert "| Pilot rejection (dB) | 14.0 | 18.2 |" in spectrum
     assert "| f_pilot - 2f_low | 0.8 |" in spectrum
