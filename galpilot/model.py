@@ -335,7 +335,7 @@ RESPONSE = [
 def core_deck(header, netlist):
     lines = ["* Extracted core at code 4, closed loop", f".include {header}"]
     lines += core_circuit(netlist, holds=False)
-    lines += [".control", "  set numdgt=12", "  op"]
+    lines += [".control", "  set num_threads=1", "  set numdgt=12", "  op"]
     for name, vector in (("ib13", "i(vib13)"), ("ib23", "i(vib23)")):
         lines += [f"  let dc_{name} = {vector}", f"  print dc_{name}"]
     lines += ["  ac dec 200 1e4 1e8"] + RESPONSE + [".endc", ".end"]
@@ -345,13 +345,26 @@ def core_deck(header, netlist):
 def codes_deck(header, netlist):
     lines = ["* Tail currents of the extracted core at every code", f".include {header}"]
     lines += core_circuit(netlist, holds=False)
-    lines += [".control", "  set numdgt=12"]
+    lines += [".control", "  set num_threads=1", "  set numdgt=12"]
     for code in range(16):
         lines += [f"  alterparam code={code}", "  reset", "  op",
                   f"  let dc_ib13_c{code} = i(vib13)", f"  let dc_ib23_c{code} = i(vib23)",
                   f"  print dc_ib13_c{code} dc_ib23_c{code}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def block_runs(senses, f0_hz):
+    """Return the control lines that drive each hold vh<drive> in turn and print every sense."""
+    lines = []
+    for drive in DRIVES:
+        lines += [f"  alter vh{drive} acmag=1", f"  ac lin 1 {f0_hz:.10g} {f0_hz:.10g}"]
+        for sense, vector in senses.items():
+            lines += [f"  let ac_{drive}_{sense}_re = real({vector})",
+                      f"  let ac_{drive}_{sense}_im = imag({vector})",
+                      f"  print ac_{drive}_{sense}_re ac_{drive}_{sense}_im"]
+        lines += [f"  alter vh{drive} acmag=0"]
+    return lines
 
 
 def blocks_deck(header, netlist, f0_hz, caps):
@@ -362,14 +375,8 @@ def blocks_deck(header, netlist, f0_hz, caps):
     lines += ["Vc1 c1 0 0 ac 1", "Vc2 c2 0 0 ac 1"]
     senses = {"sip": "i(vsip)", "sin": "i(vsin)", "z1": "i(vhz1)", "z2": "i(vhz2)",
               "isp": "i(vhisp)", "isn": "i(vhisn)", "iout": "i(vout)"}
-    lines += [".control", "  set numdgt=12", "  op"]
-    for drive in DRIVES:
-        lines += [f"  alter vh{drive} acmag=1", f"  ac lin 1 {f0_hz:.10g} {f0_hz:.10g}"]
-        for sense, vector in senses.items():
-            lines += [f"  let ac_{drive}_{sense}_re = real({vector})",
-                      f"  let ac_{drive}_{sense}_im = imag({vector})",
-                      f"  print ac_{drive}_{sense}_re ac_{drive}_{sense}_im"]
-        lines += [f"  alter vh{drive} acmag=0"]
+    lines += [".control", "  set num_threads=1", "  set numdgt=12", "  op"]
+    lines += block_runs(senses, f0_hz)
     lines += ["  let dc_c1 = real(-imag(i(vc1))/(2*pi*frequency))",
               "  let dc_c2 = real(-imag(i(vc2))/(2*pi*frequency))",
               "  print dc_c1 dc_c2", ".endc", ".end"]
@@ -386,37 +393,48 @@ def biquad_subckt(caps):
     return lines
 
 
-def model_library(models, caps):
-    lines = ["* CCCDTA models fitted to block runs of the extracted core (written by galpilot.model)"]
+def model_library(models, caps,
+                  title="CCCDTA models fitted to block runs of the extracted core (written by galpilot.model)"):
+    lines = [f"* {title}"]
     lines += [model_card(f"galpilot_{name}", model) for name, model in models.items()]
     lines += biquad_subckt(caps)
     return "\n".join(lines) + "\n"
 
 
-def biquad_deck(header, library):
-    lines = ["* Model biquad at code 4", f".include {header}", f".include {library}",
-             "Vd vd 0 0 ac 1",
-             "Ep sp 0 vd 0 0.5",
-             "En sn 0 vd 0 -0.5",
-             "XRsp sp inp 0 rppd w=2u l=7.47u b=0",
-             "XRsn sn inn 0 rppd w=2u l=7.47u b=0",
-             "Vout iout 0 0",
-             "Xmodel inp inn iout galpilot_model",
-             ".control", "  set numdgt=12", "  op", "  ac dec 200 1e4 1e8"]
-    lines += RESPONSE + [".endc", ".end"]
+def source_lines(sources):
+    """Return the 1 kOhm differential drive of the model biquad and its output sense."""
+    return [*sources,
+            "Ep sp 0 vd 0 0.5",
+            "En sn 0 vd 0 -0.5",
+            "XRsp sp inp 0 rppd w=2u l=7.47u b=0",
+            "XRsn sn inn 0 rppd w=2u l=7.47u b=0",
+            "Vout iout 0 0",
+            "Xmodel inp inn iout galpilot_model"]
+
+
+def biquad_deck(header, library, title=f"Model biquad at code {CODE}"):
+    lines = [f"* {title}", f".include {header}", f".include {library}"]
+    lines += source_lines(["Vd vd 0 0 ac 1"])
+    lines += [".control", "  set num_threads=1", "  set numdgt=12", "  op",
+              "  ac dec 200 1e4 1e8", *RESPONSE, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # Runs
 
-def simulate(folder, name, deck):
-    """Run one deck in the folder and return its log, failing on any error."""
+def simulate(folder, name, deck, spiceinit=None):
+    """Run one deck in the folder and return its log, failing on any error.
+
+    spiceinit names the folder of a .spiceinit to load, as signoff's runs have.
+    """
+    os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w", encoding="utf-8") as stream:
         stream.write(deck)
     progress(f"ngspice {name}.sp")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                            text=True, check=False)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit) if spiceinit else None
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, check=False)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8") as stream:
         stream.write(log)

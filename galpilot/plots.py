@@ -13,10 +13,10 @@ import numpy as np
 
 from galpilot.estimate import estimate, skip_time
 from galpilot.records import read_figures, read_waveform, reporter
+from galpilot.sweep import SweepError, signoff_sim
 
 matplotlib.use("Agg")
 
-CONFIG = "signoff/galpilot.toml"
 CORNER = "tt"
 AC_FOLDER = "build/plots/ac"
 TESTMODE_FOLDER = "build/plots/testmode"
@@ -47,16 +47,6 @@ def commit():
     if result.returncode != 0 or not result.stdout.strip():
         raise PlotError(f"git describe failed: {result.stderr.strip()}")
     return result.stdout.strip()
-
-
-def simulate(bench, folder):
-    """Run one bench at tt with no mismatch samples into its own folder."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", "0",
-               "--out", folder]
-    progress(" ".join(command))
-    result = subprocess.run(command, check=False)
-    if result.returncode != 0:
-        raise PlotError(f"signoff sim {bench} exited with {result.returncode}")
 
 
 def run_folder(folder, bench):
@@ -248,8 +238,8 @@ def main(arguments=None):
             os.makedirs(os.path.dirname(COMMIT_FILE), exist_ok=True)
             with open(COMMIT_FILE, "w", encoding="utf-8") as stream:
                 stream.write(commit() + "\n")
-            simulate("ac", AC_FOLDER)
-            simulate("testmode", TESTMODE_FOLDER)
+            signoff_sim("ac", CORNER, AC_FOLDER)
+            signoff_sim("testmode", CORNER, TESTMODE_FOLDER)
         if not os.path.isfile(COMMIT_FILE):
             raise PlotError(f"{COMMIT_FILE} not found: run without --reuse first")
         with open(COMMIT_FILE, encoding="utf-8") as stream:
@@ -258,7 +248,7 @@ def main(arguments=None):
         plot_testmode(os.path.join(options.out, "testmode_ringing.png"), label)
         plot_thd(options.thd_record, options.thd_checks,
                  os.path.join(options.out, "thd_amplitude.png"))
-    except (OSError, ValueError, PlotError) as error:
+    except (OSError, ValueError, PlotError, SweepError) as error:
         progress(f"error: {error}")
         return 1
     return 0

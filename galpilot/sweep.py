@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from galpilot.dr import THD_LIMIT_DB, crossing
-from galpilot.model import RESPONSE, biquad_subckt, model_card
+from galpilot.model import ModelError, biquad_deck, model_library, simulate, source_lines
 from galpilot.records import read_waveform, reporter
 from galpilot.spectrum import last_window, thd_db
 
@@ -104,30 +104,15 @@ def models_at(record, code):
 
 
 def library_at(record, code):
-    lines = [f"* CCCDTA models fitted at code {FIT_CODE}, ib moved to code {code} (written by galpilot.sweep)"]
-    lines += [model_card(f"galpilot_{name}", model) for name, model in models_at(record, code).items()]
-    lines += biquad_subckt(record["capacitors"])
-    return "\n".join(lines) + "\n"
+    return model_library(models_at(record, code), record["capacitors"],
+                         f"CCCDTA models fitted at code {FIT_CODE}, ib moved to code {code} "
+                         "(written by galpilot.sweep)")
 
 
 # Decks
 
-def source_lines(sources):
-    return [*sources,
-            "Ep sp 0 vd 0 0.5",
-            "En sn 0 vd 0 -0.5",
-            "XRsp sp inp 0 rppd w=2u l=7.47u b=0",
-            "XRsn sn inn 0 rppd w=2u l=7.47u b=0",
-            "Vout iout 0 0",
-            "Xmodel inp inn iout galpilot_model"]
-
-
 def response_deck(header, library, code):
-    lines = [f"* Model biquad at code {code}", f".include {header}", f".include {library}"]
-    lines += source_lines(["Vd vd 0 0 ac 1"])
-    lines += [".control", "  set num_threads=1", "  set numdgt=12", "  op",
-              "  ac dec 200 1e4 1e8", *RESPONSE, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return biquad_deck(header, library, f"Model biquad at code {code}")
 
 
 def tone_deck(header, library, amplitude, frequency):
@@ -192,23 +177,11 @@ def response_figures(text):
 
 
 def run_deck(folder, deck, spiceinit):
-    """Run a deck in its own folder and return the log, failing on any error."""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "run.sp")
-    with open(path, "w", encoding="utf-8") as stream:
-        stream.write(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, check=False)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as stream:
-        stream.write(log)
-    if done.returncode != 0:
-        raise SweepError(f"ngspice exited with {done.returncode}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise SweepError(line.strip())
-    return log
+    """Run a deck as run.sp in its own folder and return the log, failing on any error."""
+    try:
+        return simulate(folder, "run", deck, spiceinit)
+    except ModelError as error:
+        raise SweepError(str(error)) from None
 
 
 # Spectrum

@@ -277,14 +277,8 @@ def test_compiled_model_gives_back_its_parameters(tmp_path):
     lines += [f"Vh{node} {node} 0 0 ac 0" for node in nodes]
     senses = {"sip": "i(vsip)", "sin": "i(vsin)", "z1": "i(vhz1)", "z2": "i(vhz2)",
               "isp": "i(vhisp)", "isn": "i(vhisn)", "iout": "i(vhiout)"}
-    lines += [".control", f"pre_osdi {OSDI}", "set numdgt=12", "op"]
-    for drive in model.DRIVES:
-        lines += [f"alter vh{drive} acmag=1", f"ac lin 1 {F0_HZ} {F0_HZ}"]
-        for sense, vector in senses.items():
-            lines += [f"let ac_{drive}_{sense}_re = real({vector})",
-                      f"let ac_{drive}_{sense}_im = imag({vector})",
-                      f"print ac_{drive}_{sense}_re ac_{drive}_{sense}_im"]
-        lines += [f"alter vh{drive} acmag=0"]
+    lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set numdgt=12", "op"]
+    lines += model.block_runs(senses, F0_HZ)
     lines += [".endc", ".end"]
     deck = tmp_path / "blocks.sp"
     deck.write_text("\n".join(lines) + "\n")
