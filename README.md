@@ -57,7 +57,7 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 
 (1) From the model bench, `signoff sim signoff/galpilot.toml model --corner C` on 926c2d9, which was built after the 6d02da1 run.
 
-The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz, where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
+The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz (the per-source noise split at slow in the design failure notes, schematic and extracted runs), where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
 
 The project adds rows of its own. With 2 mV of differential DC at the input, f0 at codes 0 and 1 moves by at most 2.8 percent (slow). Through a power-up at codes 4 and 15, no npn13G2 sees more than 1.52 V of VCE (fast, code 15), and no port emitter is reverse-biased by more than 0.75 V (slow, code 15). A 1 ms ramp to 3.6 V at -20 C, a crossing where a slow ramp once stalled, starts the bias with 0 us to spare.
 
