@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OPENVAF ?= openvaf
 
-.PHONY: all test gds osdi signoff crossings sweep plots datasheet clean
+.PHONY: all test gds osdi signoff crossings sweep testnoise plots datasheet clean
 
 all: test gds osdi
 
@@ -60,6 +60,11 @@ crossings:
 # It is kept out of CI and make signoff. It fails when a point fails, and writes the records all the same.
 sweep: gds osdi
 	$(PYTHON) -m galpilot.sweep --out build/sweep --records doc/records
+
+# test-mode f0 error against the records averaged, from the testmode bench at every corner
+# It is kept out of CI and make signoff. It fails when a point fails, and writes the record all the same.
+testnoise: gds osdi
+	$(PYTHON) -m galpilot.testnoise --out build/testnoise --records doc/records
 
 clean:
 	rm -rf build

@@ -4,12 +4,12 @@
 .include benches/fixture.sp
 
 .param code=4 tedge=4u
-.csparam code={code} tedge={tedge}
+.csparam code={code} tedge={tedge} testhigh={vddd}
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vd vd 0 dc 0 ac 1
-Vtest test 0 pwl(0 0 {tedge} 0 {tedge+1n} {vddd})
+Vtest test 0 dc 0 pwl(0 0 {tedge} 0 {tedge+1n} {vddd})
 xdut vdd vddd 0 inp inn vcmi out tout code0 code1 code2 code3 testpin galpilot
 xfix vdd vddd 0 vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin fixture code={code}
 Vout out outl 0
@@ -43,6 +43,12 @@ let tshift = time - tedge
 let vtout = v(toutl) - $vbefore
 setscale tshift
 wrdata tout.txt vtout
+
+* noise at TOUT with TEST held high
+alter @vtest[dc] = $&testhigh
+noise v(toutl) vd dec 20 1k 1g
+setplot previous
+wrdata tout_noise.txt onoise_spectrum
 .endc
 
 .end

@@ -1,13 +1,24 @@
 """Tests of the test-mode estimator"""
 
+from functools import lru_cache
+
 import numpy as np
 import pytest
 
-from galpilot.estimate import estimate, skip_time
+from galpilot.estimate import FIT_PERIODS, estimate, skip_time
 
 CODE_F0_HZ = [2e6 / 6, 6e6 / 6, 17e6 / 6]
 AMPLITUDE_V = 0.02
 PAD_TAU_S = 20e-9
+
+# TOUT output noise and first ringing peak by code
+NOISE_RMS_V = {"tt": {0: 212e-6, 4: 344e-6, 15: 612e-6},
+               "fast": {0: 244e-6}}
+FIRST_PEAK_V = {0: 11e-3, 4: 25e-3, 15: 58e-3}
+NOISE_STEP_S = 1e-9
+NOISE_PERIODS = 3.0
+NOISY_CASES = [("tt", 0), ("tt", 4), ("tt", 15), ("fast", 0)]
+SEEDS = range(100)
 
 
 def ringing(f0, q, time, offset=0.0, pole=False):
@@ -30,12 +41,69 @@ def record(f0, q, nominal_f0, offset=0.0, pole=False, periods=4.0,
     return time, ringing(f0, q, time, offset, pole), period
 
 
-def f0_tolerance(nominal_f0, pole):
-    # The pad pole's residue after five time constants biases f0 low by
-    # up to 1.4 percent at code 15 with Q = 0.8, so that case gets 1.5.
-    if pole and nominal_f0 > 2e6:
-        return 0.015
-    return 0.01
+def nominal_period(code):
+    return 6e-6 / (2 + code)
+
+
+@lru_cache(maxsize=None)
+def unit_noise(code):
+    """Seeded white noise through the 20 ns load pole, one row a seed."""
+    size = int(round(NOISE_PERIODS * nominal_period(code) / NOISE_STEP_S))
+    pole = np.exp(-NOISE_STEP_S / PAD_TAU_S)
+    spread = np.sqrt((1 - pole) / (1 + pole))
+    white = np.array([np.random.default_rng(seed).standard_normal(size)
+                      for seed in SEEDS])
+
+    # Start each row at its stationary spread
+    noise = np.empty_like(white)
+    noise[:, 0] = spread * white[:, 0]
+    for k in range(1, size):
+        noise[:, k] = pole * noise[:, k - 1] + (1 - pole) * white[:, k]
+    noise /= spread
+    noise.flags.writeable = False
+    return noise
+
+
+def noise_time(code):
+    """Return the time and nominal period of the noisy records of a code."""
+    period = nominal_period(code)
+    return NOISE_STEP_S * np.arange(unit_noise(code).shape[1]), period
+
+
+def noisy_records(code, q, records, corner="tt", ratio=1.0, sign=1.0,
+                  drift=0.0):
+    """Yield time, voltage and period of the ringing under averaged noise.
+
+    drift is the part of the first peak that a ramp adds over the window.
+    """
+    time, period = noise_time(code)
+    clean = ringing(ratio / period, q, time, pole=True)
+    clean *= FIRST_PEAK_V[code] / np.max(clean)
+    clean += drift * FIRST_PEAK_V[code] * time / (FIT_PERIODS * period)
+    rms = NOISE_RMS_V[corner][code] / np.sqrt(records)
+    for row in unit_noise(code):
+        yield time, clean + sign * rms * row, period
+
+
+def f0_errors(records, true_f0_ratio=1.0):
+    """Return the relative f0 errors and the count of refusals."""
+    errors = []
+    refusals = 0
+    for time, voltage, period in records:
+        try:
+            f0, _ = estimate(time, voltage, period)
+        except ValueError:
+            refusals += 1
+            continue
+        errors.append(f0 * period / true_f0_ratio - 1)
+    return np.array(errors), refusals
+
+
+def p95_bound(code, records):
+    # One record measured up to 2.3 percent at codes 0 and 4 and 5.0 at 15
+    if records == 1:
+        return 0.06 if code == 15 else 0.03
+    return 0.02 * np.sqrt(16 / records)
 
 
 @pytest.mark.parametrize("pole", [False, True])
@@ -46,7 +114,7 @@ def test_estimate_measures_f0_and_q_at_each_code_with_offset(
         nominal_f0, q, offset, pole):
     time, voltage, period = record(nominal_f0, q, nominal_f0, offset, pole)
     f0, q_measured = estimate(time, voltage, period)
-    assert f0 == pytest.approx(nominal_f0, rel=f0_tolerance(nominal_f0, pole))
+    assert f0 == pytest.approx(nominal_f0, rel=0.01)
     assert q_measured == pytest.approx(q, rel=0.03)
 
 
@@ -189,3 +257,69 @@ def test_estimate_rejects_a_period_that_is_not_positive(period):
     time, voltage, _ = record(1e6, 1.0, 1e6)
     with pytest.raises(ValueError, match="period"):
         estimate(time, voltage, period)
+
+
+def test_estimate_rejects_a_growing_ringing():
+    time, _, period = record(1e6, 1.0, 1e6)
+    growing = 0.02 * np.exp(time / 2e-6) * np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(ValueError, match="grows"):
+        estimate(time, growing, period)
+
+
+@pytest.mark.parametrize("ratio", [0.35, 3.0])
+def test_estimate_rejects_ringing_outside_the_scan(ratio):
+    time, voltage, period = record(ratio * 1e6, 1.0, 1e6)
+    with pytest.raises(ValueError, match="no ringing"):
+        estimate(time, voltage, period)
+
+
+@pytest.mark.parametrize("records", [1, 4, 16])
+@pytest.mark.parametrize("q", [0.8, 1.0, 1.25])
+@pytest.mark.parametrize("corner, code", NOISY_CASES)
+def test_estimate_bounds_the_f0_error_under_averaged_noise(
+        corner, code, q, records):
+    errors, refusals = f0_errors(noisy_records(code, q, records, corner))
+    assert refusals == 0
+    assert np.percentile(np.abs(errors), 95) <= p95_bound(code, records)
+
+
+@pytest.mark.parametrize("code", [4, 15])
+def test_estimate_is_not_biased_by_the_sign_of_the_noise(code):
+    time, period = noise_time(code)
+    clean = ringing(1 / period, 1.0, time, pole=True)
+    clean_error = estimate(time, clean, period)[0] * period - 1
+    plus, _ = f0_errors(noisy_records(code, 1.0, 1))
+    minus, _ = f0_errors(noisy_records(code, 1.0, 1, sign=-1.0))
+    shift = np.median(np.concatenate([plus, minus])) - clean_error
+    paired = np.median((plus + minus) / 2) - clean_error
+    assert abs(shift) < 0.0005
+    assert abs(paired) < 0.0005
+
+
+@pytest.mark.parametrize("ratio", [0.9, 1.1])
+@pytest.mark.parametrize("corner, code", [("tt", 4), ("fast", 0)])
+def test_estimate_measures_f0_ten_percent_off_nominal_under_noise(
+        corner, code, ratio):
+    errors, refusals = f0_errors(
+        noisy_records(code, 1.0, 16, corner, ratio), ratio)
+    assert refusals == 0
+    assert np.percentile(np.abs(errors), 95) <= 0.02
+
+
+@pytest.mark.parametrize("code", [0, 4, 15])
+def test_estimate_refuses_pure_noise(code):
+    time, period = noise_time(code)
+    for row in unit_noise(code):
+        with pytest.raises(ValueError, match="no ringing"):
+            estimate(time, NOISE_RMS_V["tt"][code] * row, period)
+
+
+@pytest.mark.parametrize("code", [
+    0, 4, pytest.param(15, marks=pytest.mark.xfail(strict=False, reason=(
+        "the fit has no slope term: a ramp of 3 percent of the peak over "
+        "the 0.7 us window biases f0 by -2.6 percent, 95th percentile "
+        "3.4 percent")))])
+def test_estimate_holds_f0_under_a_slow_drift(code):
+    errors, refusals = f0_errors(noisy_records(code, 1.0, 16, drift=0.03))
+    assert refusals == 0
+    assert np.percentile(np.abs(errors), 95) <= 0.02
