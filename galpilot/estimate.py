@@ -7,8 +7,10 @@ from galpilot.records import check_record
 # TOUT load of 20 kOhm and 1 pF
 LOAD_TAU_S = 20e-9
 
+# Skip the same time at every code. At Q = 1 the envelope falls to e^-pi,
+# 4 percent, in a period, so a skip that grew with the period would cut the
+# largest part of the ringing at code 0.
 SKIP_LOAD_TAUS = 5
-SKIP_PERIOD_FRACTION = 0.1
 FIT_PERIODS = 2.0
 MIN_FIT_PERIODS = 1.5
 MIN_PEAK_TO_PEAK_V = 1e-9
@@ -29,6 +31,13 @@ STEP_TOLERANCE = 1e-5
 MAX_RATE = 100.0
 SINGULAR_FLOOR = 1e-10
 
+# Noise whitening
+BINS_PER_PERIOD = 64
+MAX_NOISE_ORDER = 4
+# Bound each reflection coefficient, so that a residual of model error and
+# no noise cannot build a whitener of very high gain
+MAX_REFLECTION = 0.95
+
 # Refuse Q at or under 0.6, where the second lobe of the ringing is under
 # 1 percent of the first and the record is a settling, not a ringing.
 MIN_Q = 0.6
@@ -39,8 +48,8 @@ MIN_RINGING_TO_RESIDUAL = 4.0
 
 
 def skip_time(period):
-    """Time after the edge that the fit leaves out."""
-    return max(SKIP_LOAD_TAUS * LOAD_TAU_S, SKIP_PERIOD_FRACTION * period)
+    """Time after the edge that the fit leaves out, the same at any period."""
+    return SKIP_LOAD_TAUS * LOAD_TAU_S
 
 
 def check_inputs(time, voltage, period):
@@ -118,33 +127,50 @@ def scan(time, samples):
     return decay[best, 0], damped[best, 0]
 
 
-def project(time, samples, decay, damped):
-    """Return the linear fit's ringing, its residual and the Jacobian."""
-    # Build the damped cosine, sine and offset columns
+def unchanged(values):
+    return values
+
+
+def model_columns(time, decay, damped):
+    """Return the damped cosine, sine and offset columns."""
     envelope = np.exp(-decay * time)
-    cosine = envelope * np.cos(damped * time)
-    sine = envelope * np.sin(damped * time)
-    columns = np.column_stack([cosine, sine, np.ones_like(time)])
+    return np.column_stack([envelope * np.cos(damped * time),
+                            envelope * np.sin(damped * time),
+                            np.ones_like(time)])
+
+
+def project(time, samples, decay, damped, whitening):
+    """Return the linear coefficients, the residual and the Jacobian.
+
+    samples are whitened already, and whitening maps the model columns alike.
+    """
+    raw = model_columns(time, decay, damped)
+    columns = whitening(raw)
 
     # Solve through a pseudo-inverse, which stays sound as damped goes to zero
     inverse = np.linalg.pinv(columns.T @ columns, rcond=SINGULAR_FLOOR)
     coefficients = inverse @ (columns.T @ samples)
-    ringing = coefficients[0] * cosine + coefficients[1] * sine
-    residual = samples - ringing - coefficients[2]
+    residual = samples - columns @ coefficients
 
     # Differentiate the ringing by decay and damped frequency
-    quadrature = coefficients[1] * cosine - coefficients[0] * sine
-    derivatives = np.column_stack([-time * ringing, time * quadrature])
+    ringing = raw[:, :2] @ coefficients[:2]
+    quadrature = coefficients[1] * raw[:, 0] - coefficients[0] * raw[:, 1]
+    derivatives = whitening(
+        np.column_stack([-time * ringing, time * quadrature]))
 
     # Project the derivatives out of the linear span, after Kaufman
     spanned = columns @ (inverse @ (columns.T @ derivatives))
-    return ringing, residual, spanned - derivatives
+    return coefficients, residual, spanned - derivatives
 
 
-def refine(time, samples, decay, damped):
-    """Return decay and damped frequency at the least-squares minimum."""
+def refine(time, samples, decay, damped, whitening=unchanged):
+    """Return the pole, coefficients and residual at the least-squares minimum.
+
+    The pole is decay and damped frequency, and the residual is whitened.
+    """
+    samples = whitening(samples)
     pole = np.array([decay, damped])
-    ringing, residual, jacobian = project(time, samples, *pole)
+    coefficients, residual, jacobian = project(time, samples, *pole, whitening)
     cost = residual @ residual
     damping = 1e-3
 
@@ -158,50 +184,99 @@ def refine(time, samples, decay, damped):
             step = np.linalg.solve(hessian + damping * scale, -gradient)
             trial = pole + step
             if np.max(np.abs(trial)) < MAX_RATE:
-                outcome = project(time, samples, *trial)
+                outcome = project(time, samples, *trial, whitening)
                 if outcome[1] @ outcome[1] <= cost:
                     break
             damping *= 10
 
             # Take a point that no step improves as the minimum
             if damping > 1e12:
-                return pole, ringing, residual
+                return pole, coefficients, residual
         damping = max(damping / 10, 1e-9)
 
         pole = trial
-        ringing, residual, jacobian = outcome
+        coefficients, residual, jacobian = outcome
         cost = residual @ residual
         if np.max(np.abs(step)) < STEP_TOLERANCE * np.max(np.abs(pole)):
-            return pole, ringing, residual
+            return pole, coefficients, residual
     raise ValueError(
         f"no ringing in the record: the fit did not settle in "
         f"{MAX_ITERATIONS} iterations")
 
 
-def estimate(time, voltage, period):
-    """Return f0 in Hz and Q from the ringing of a TOUT step response.
+def bins(window):
+    """Return the first sample and the sample count of each whole bin."""
+    # Every bin holds at least three samples at the coarsest step allowed
+    index = np.floor(window * BINS_PER_PERIOD).astype(int)
+    index = index[index < int(window[-1] * BINS_PER_PERIOD)]
+    firsts = np.flatnonzero(np.diff(index, prepend=-1))
+    counts = np.diff(np.append(firsts, index.size))
+    return firsts, counts
 
-    time starts at the switching edge and period is 1/f0 nominal.
+
+def bin_means(values, firsts, counts):
+    """Return the mean of values, a column or a matrix, over each bin."""
+    sums = np.add.reduceat(values[:firsts[-1] + counts[-1]], firsts, axis=0)
+    return (sums.T / counts).T
+
+
+def noise_model(series):
+    """Return the predictors and error powers of the noise up to its order.
+
+    Burg's recursion gives the predictor of every order from zero on.
     """
-    time, voltage, period = check_inputs(time, voltage, period)
-    window, samples = fit_window(time, voltage, period)
+    predictors = [np.array([1.0])]
+    powers = [series @ series / series.size]
 
-    # Scale to unit RMS about the mean
-    samples = samples - np.mean(samples)
-    samples = samples / np.sqrt(np.mean(samples ** 2))
+    # Take a residual without power as white
+    if not powers[0] > 0:
+        return predictors, [1.0]
 
-    # Fit a damped sinusoid with an offset
-    start = scan(*thin(window, samples))
-    (decay, damped), ringing, residual = refine(window, samples, *start)
-    damped = abs(damped)
-    natural = np.hypot(decay, damped)
-    f0 = natural / (2 * np.pi * period)
+    # Raise the order one reflection at a time
+    forward = series.copy()
+    backward = series.copy()
+    for _ in range(MAX_NOISE_ORDER):
+        forward, backward = forward[1:], backward[:-1]
+        reflection = -2 * (forward @ backward) / (
+            forward @ forward + backward @ backward)
+        reflection = float(np.clip(reflection, -MAX_REFLECTION,
+                                   MAX_REFLECTION))
+        forward, backward = (forward + reflection * backward,
+                             backward + reflection * forward)
+        padded = np.append(predictors[-1], 0.0)
+        predictors.append(padded + reflection * padded[::-1])
+        powers.append(powers[-1] * (1 - reflection ** 2))
 
-    # Refuse what does not ring
+    # Choose the order by the Akaike criterion
+    scores = series.size * np.log(powers) + 2 * np.arange(len(powers))
+    order = int(np.argmin(scores))
+    return predictors[:order + 1], powers[:order + 1]
+
+
+def whitener(firsts, counts, predictors, powers):
+    """Return a map from window samples to whitened bin means.
+
+    The first bins take the predictors of lower order, so that the start of
+    the window, where the ringing is largest, keeps its weight.
+    """
+    order = len(predictors) - 1
+    size = counts.size
+    matrix = np.zeros((size, size))
+    for row in range(size):
+        taps = min(row, order)
+        matrix[row, row - taps:row + 1] = (
+            predictors[taps][::-1] / np.sqrt(powers[taps]))
+    return lambda values: matrix @ bin_means(values, firsts, counts)
+
+
+def f0_and_q(decay, damped, period):
+    """Return f0 in Hz and Q of a fitted pole that rings, else refuse it."""
     if decay <= 0:
         raise ValueError(
             f"no ringing in the record: the fit grows at {-decay / period:.4g}"
             f" 1/s instead of decaying, which is not read as a high Q")
+    natural = np.hypot(decay, damped)
+    f0 = natural / (2 * np.pi * period)
     ratio = f0 * period
     if not SCAN_LOWEST < ratio < SCAN_HIGHEST:
         raise ValueError(
@@ -213,6 +288,32 @@ def estimate(time, voltage, period):
         raise ValueError(
             f"no ringing in the record: the fitted Q of {q:.3g} is at or "
             f"under {MIN_Q}")
+    return float(f0), float(q)
+
+
+def estimate(time, voltage, period, whiten=True):
+    """Return f0 in Hz and Q from the ringing of a TOUT step response.
+
+    time starts at the switching edge and period is 1/f0 nominal. whiten
+    refits with the noise colour of the record whitened, and False keeps
+    the plain least-squares fit.
+    """
+    if not isinstance(whiten, (bool, np.bool_)):
+        raise ValueError(f"whiten must be True or False, got {whiten!r}")
+    time, voltage, period = check_inputs(time, voltage, period)
+    window, samples = fit_window(time, voltage, period)
+
+    # Scale to unit RMS about the mean
+    samples = samples - np.mean(samples)
+    samples = samples / np.sqrt(np.mean(samples ** 2))
+
+    # Fit a damped sinusoid with an offset
+    start = scan(*thin(window, samples))
+    pole, coefficients, residual = refine(window, samples, *start)
+
+    # Refuse what does not ring
+    f0_and_q(*pole, period)
+    ringing = model_columns(window, *pole)[:, :2] @ coefficients[:2]
     ringing_rms = np.sqrt(np.mean(ringing ** 2))
     residual_rms = np.sqrt(np.mean(residual ** 2))
     if ringing_rms < MIN_RINGING_TO_RESIDUAL * residual_rms:
@@ -220,4 +321,12 @@ def estimate(time, voltage, period):
             f"no ringing in the record: the fitted ringing's RMS is "
             f"{ringing_rms / residual_rms:.3g} times the residual's, under "
             f"{MIN_RINGING_TO_RESIDUAL}")
-    return float(f0), float(q)
+    if not whiten:
+        return f0_and_q(*pole, period)
+
+    # Refit with the residual's own noise colour whitened
+    firsts, counts = bins(window)
+    predictors, powers = noise_model(bin_means(residual, firsts, counts))
+    whitening = whitener(firsts, counts, predictors, powers)
+    pole, _, _ = refine(window, samples, *pole, whitening)
+    return f0_and_q(*pole, period)

@@ -11,7 +11,9 @@ import matplotlib
 import matplotlib.pyplot as plt
 import numpy as np
 
-from galpilot.estimate import estimate, skip_time
+from galpilot import testmode
+from galpilot.estimate import FIT_PERIODS, estimate, skip_time
+from galpilot.noise import averaged_records, draw, read_density
 from galpilot.records import read_figures, read_waveform, reporter
 from galpilot.sweep import SweepError, signoff_sim
 
@@ -190,32 +192,45 @@ def plot_thd(record, checks, output):
 
 def plot_testmode(output, label):
     folder = run_folder(TESTMODE_FOLDER, "testmode")
-    figures = read_figures(os.path.join(folder, "testmode.txt"), ("f0_ac_mhz", "period_s"))
-    time, voltage = read_waveform(os.path.join(folder, "tout.txt"))
+    figures = read_figures(os.path.join(folder, testmode.FIGURES_FILE), testmode.REQUIRED_KEYS)
     period = figures["period_s"]
+    time, voltage = testmode.edge_record(folder, period)
+    frequency, density = read_density(os.path.join(folder, testmode.DENSITY_FILE))
 
-    # Estimate from the edge on, as the post script does
-    after = time >= 0
-    f0_hz, q = estimate(time[after], voltage[after], period)
+    # Draw the first burst of the bench, one record and the tester's average
+    step = testmode.uniform_step(time)
+    pitch = int(round(testmode.TEST_CYCLE_PERIODS * period / step))
+    total = (testmode.SPAN_RECORDS - 1) * pitch + time.size
+    sequence = draw(frequency, density, step, total, np.random.default_rng(testmode.SEED))
+    single = voltage + averaged_records(sequence, pitch, time.size, 1)
+    averaged = voltage + averaged_records(sequence, pitch, time.size, testmode.RECORDS)
+
+    # Estimate the average, as the post script does
+    f0_hz, q = estimate(time, averaged, period)
     error = 100 * abs(f0_hz / 1e6 - figures["f0_ac_mhz"]) / figures["f0_ac_mhz"]
     progress(f"estimate f0 {f0_hz / 1e6:.4f} MHz, Q {q:.3f}, error {error:.2f} %")
 
     skip = skip_time(period)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(time * 1e6, voltage * 1e3, linewidth=1)
+    axes.plot(time * 1e6, single * 1e3, linewidth=0.5, color="tab:grey",
+              label="one record")
+    axes.plot(time * 1e6, averaged * 1e3, linewidth=1, color="tab:blue",
+              label=f"mean of {testmode.RECORDS} records")
+    axes.plot(time * 1e6, voltage * 1e3, linewidth=0.8, color="black", linestyle="--",
+              label="noiseless")
     axes.axvspan(0, skip * 1e6, color="grey", alpha=0.25, label="skipped")
-    axes.axvspan(skip * 1e6, (skip + 2 * period) * 1e6, color="tab:green", alpha=0.08,
-                 label="fit window")
+    axes.axvspan(skip * 1e6, (skip + FIT_PERIODS * period) * 1e6, color="tab:green",
+                 alpha=0.08, label="fit window")
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlabel("Time from the TEST edge (us)")
     axes.set_ylabel("TOUT (mV)")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center right")
-    text = (f"estimate: f0 {f0_hz / 1e6:.3f} MHz, Q {q:.3f}\n"
+    axes.legend(loc="upper right", fontsize=8)
+    text = (f"estimate of the mean: f0 {f0_hz / 1e6:.3f} MHz, Q {q:.3f}\n"
             f"ac bench: f0 {figures['f0_ac_mhz']:.3f} MHz, error {error:.2f} %")
-    axes.text(0.98, 0.95, text, transform=axes.transAxes, ha="right", va="top", fontsize=9,
+    axes.text(0.98, 0.05, text, transform=axes.transAxes, ha="right", va="bottom", fontsize=8,
               bbox={"facecolor": "white", "edgecolor": "grey"})
-    axes.set_title(f"Test-mode ringing at code 4, {CORNER}, extracted core\n"
+    axes.set_title(f"Test-mode ringing at code 4, {CORNER}, extracted core, with drawn noise\n"
                    f"testmode bench, {label}", fontsize=10)
     save(figure, output)
 

@@ -18,7 +18,7 @@ EDGE_FRACTION = 0.01
 
 # Tester procedure: TEST high for the record of three nominal periods, then
 # low for as long, and N records averaged on the rising edges
-RECORDS = 16
+RECORDS = 8
 TEST_CYCLE_PERIODS = 6
 BURSTS = 200
 # Cycles that each burst draws, so that a burst holds the same noise for

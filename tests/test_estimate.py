@@ -20,6 +20,18 @@ NOISE_PERIODS = 3.0
 NOISY_CASES = [("tt", 0), ("tt", 4), ("tt", 15), ("fast", 0)]
 SEEDS = range(100)
 
+# Noise coloured like the filter's at code 0, and white noise
+BANDPASS_SEEDS = range(100, 200)
+BANDPASS_Q = 1.0
+BANDPASS_RMS_V = 200e-6
+BROADBAND_RMS_V = 100e-6
+# The plain fit measured 3.4 percent and the whitened fit 2.7
+COLOURED_P95_BOUND = 0.031
+WHITE_RMS_V = 0.5e-3
+# Whitening moved f0 by at most 0.09 percent, and the noise spreads it by
+# 0.18 to 0.25 percent RMS
+WHITE_TOLERANCE = 1.5e-3
+
 
 def ringing(f0, q, time, offset=0.0, pole=False):
     """Damped sinusoid of a bandpass step, optionally through the pad pole."""
@@ -64,10 +76,40 @@ def unit_noise(code):
     return noise
 
 
+@lru_cache(maxsize=None)
+def bandpass_noise(code):
+    """Seeded white noise through a Q = 1 bandpass at f0, one row a seed."""
+    size = unit_noise(code).shape[1]
+    w0 = 2 * np.pi * NOISE_STEP_S / nominal_period(code)
+    pole = np.exp(complex(-w0 / (2 * BANDPASS_Q),
+                          w0 * np.sqrt(1 - 1 / (4 * BANDPASS_Q ** 2))))
+    white = np.array([np.random.default_rng(seed).standard_normal(2 * size)
+                      for seed in BANDPASS_SEEDS])
+
+    # Resonate on the pole pair with a zero at DC
+    noise = np.zeros_like(white)
+    for k in range(2, 2 * size):
+        noise[:, k] = (2 * pole.real * noise[:, k - 1]
+                       - abs(pole) ** 2 * noise[:, k - 2]
+                       + white[:, k] - white[:, k - 1])
+
+    # Drop the first half, where the resonator starts from rest
+    noise = noise[:, size:] / np.std(noise[:, size:])
+    noise.flags.writeable = False
+    return noise
+
+
 def noise_time(code):
     """Return the time and nominal period of the noisy records of a code."""
     period = nominal_period(code)
     return NOISE_STEP_S * np.arange(unit_noise(code).shape[1]), period
+
+
+def scaled_ringing(code, q=1.0, ratio=1.0):
+    """Return the ringing of a code through the pad pole at its first peak."""
+    time, period = noise_time(code)
+    clean = ringing(ratio / period, q, time, pole=True)
+    return clean * FIRST_PEAK_V[code] / np.max(clean)
 
 
 def noisy_records(code, q, records, corner="tt", ratio=1.0, sign=1.0,
@@ -77,21 +119,20 @@ def noisy_records(code, q, records, corner="tt", ratio=1.0, sign=1.0,
     drift is the part of the first peak that a ramp adds over the window.
     """
     time, period = noise_time(code)
-    clean = ringing(ratio / period, q, time, pole=True)
-    clean *= FIRST_PEAK_V[code] / np.max(clean)
+    clean = scaled_ringing(code, q, ratio)
     clean += drift * FIRST_PEAK_V[code] * time / (FIT_PERIODS * period)
     rms = NOISE_RMS_V[corner][code] / np.sqrt(records)
     for row in unit_noise(code):
         yield time, clean + sign * rms * row, period
 
 
-def f0_errors(records, true_f0_ratio=1.0):
+def f0_errors(records, true_f0_ratio=1.0, whiten=True):
     """Return the relative f0 errors and the count of refusals."""
     errors = []
     refusals = 0
     for time, voltage, period in records:
         try:
-            f0, _ = estimate(time, voltage, period)
+            f0, _ = estimate(time, voltage, period, whiten)
         except ValueError:
             refusals += 1
             continue
@@ -151,10 +192,9 @@ def test_estimate_ignores_the_edge_before_the_skip():
         estimate(time, voltage, period), rel=1e-9)
 
 
-def test_skip_is_five_load_time_constants_or_a_tenth_period():
-    assert skip_time(6 / 17e6) == pytest.approx(100e-9)
-    assert skip_time(1e-6) == pytest.approx(1e-7)
-    assert skip_time(3e-6) == pytest.approx(3e-7)
+@pytest.mark.parametrize("code", [0, 4, 15])
+def test_skip_is_five_load_time_constants_at_every_code(code):
+    assert skip_time(nominal_period(code)) == pytest.approx(100e-9)
 
 
 def test_estimate_accepts_plain_lists():
@@ -252,6 +292,13 @@ def test_estimate_rejects_an_overdamped_record():
         estimate(time, settling, period)
 
 
+@pytest.mark.parametrize("whiten", ["yes", 1, None])
+def test_estimate_rejects_a_whiten_flag_that_is_not_true_or_false(whiten):
+    time, voltage, period = record(1e6, 1.0, 1e6)
+    with pytest.raises(ValueError, match="whiten"):
+        estimate(time, voltage, period, whiten)
+
+
 @pytest.mark.parametrize("period", [0.0, -1e-6, np.nan, np.inf])
 def test_estimate_rejects_a_period_that_is_not_positive(period):
     time, voltage, _ = record(1e6, 1.0, 1e6)
@@ -317,9 +364,35 @@ def test_estimate_refuses_pure_noise(code):
 @pytest.mark.parametrize("code", [
     0, 4, pytest.param(15, marks=pytest.mark.xfail(strict=False, reason=(
         "the fit has no slope term: a ramp of 3 percent of the peak over "
-        "the 0.7 us window biases f0 by -2.6 percent, 95th percentile "
-        "3.4 percent")))])
+        "the 0.7 us window biases f0 by -1.2 percent, and the 95th "
+        "percentile of 1.99 percent sits on the 2 percent bound")))])
 def test_estimate_holds_f0_under_a_slow_drift(code):
     errors, refusals = f0_errors(noisy_records(code, 1.0, 16, drift=0.03))
     assert refusals == 0
     assert np.percentile(np.abs(errors), 95) <= 0.02
+
+
+def test_whitening_beats_the_plain_fit_under_noise_coloured_like_the_filter():
+    time, period = noise_time(0)
+    clean = scaled_ringing(0)
+    pairs = zip(bandpass_noise(0), unit_noise(0))
+    records = [(time, clean + BANDPASS_RMS_V * bandpass
+                + BROADBAND_RMS_V * broadband, period)
+               for bandpass, broadband in pairs]
+    plain, plain_refusals = f0_errors(records, whiten=False)
+    whitened, refusals = f0_errors(records)
+    assert plain_refusals == refusals == 0
+    assert np.percentile(np.abs(plain), 95) > COLOURED_P95_BOUND
+    assert np.percentile(np.abs(whitened), 95) <= COLOURED_P95_BOUND
+
+
+@pytest.mark.parametrize("code", [0, 4, 15])
+def test_whitening_keeps_the_plain_answer_under_white_noise(code):
+    time, period = noise_time(code)
+    clean = scaled_ringing(code)
+    for seed in SEEDS:
+        white = np.random.default_rng(seed).standard_normal(time.size)
+        voltage = clean + WHITE_RMS_V * white
+        whitened, _ = estimate(time, voltage, period)
+        plain, _ = estimate(time, voltage, period, whiten=False)
+        assert whitened == pytest.approx(plain, rel=WHITE_TOLERANCE)

@@ -66,3 +66,6 @@ The first fit of the CCCDTA model stopped at tt because the input port of cccdta
 ## Model parameter named ln
 The series inductance of the n port was first named ln. OpenVAF compiled the model without a warning, but ngspice never set the parameter, since ln is also the natural logarithm of Verilog-A, and the port stayed purely resistive. The pytest case that simulates block runs on the compiled model and fits them found it (0 against 0.87 uH). The parameters are now lsp and lsn. The model's f0 did not move, because the ports of cccdta1 carry only the input.
 
+
+## Test-mode estimate refused noisy records
+The first estimator fitted a second-order linear predictor to two nominal periods resampled at 64 points a period, and the test rows were met on noiseless transients. With the filter's own output noise at TOUT added (212, 344 and 611 uV rms at codes 0, 4 and 15 at tt, testmode bench's .noise run), it refused every single record at codes 0 and 4 at all three corners because the fitted poles came out real, and at code 0 it still refused 149 of 200 averages of 16 records at fast and gave a 95th-percentile error of 5.8 percent at tt and 6.9 percent at fast with 64 (the testmode bench's runs at each corner, read by the first estimator). The predictor weighs the noise above f0 as much as the ringing. The estimator is now a least-squares fit of a damped sinusoid with an offset to every sample of its window, started from a scan of f0 at Q = 1, and the tester averages records aligned on the TEST edge.
