@@ -45,8 +45,8 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | Input amplitude at -40 dB THD (peak) | | 24.0 mV | 20.7 mV | 27.8 mV | extracted core |
 | Input-referred noise, 0.1 to 10 MHz (RMS) | | 171 uV | 191 uV | 157 uV | extracted core |
 | Supply current, code 4, test mode off | at most 150 uA | 148.4 uA | | | extracted core |
-| Test-mode f0 error, code 4 | at most 3 % | 0.73 % | 1.10 % | 0.44 % | extracted core |
-| Test-mode f0 error, codes 0 and 15 (own row) | at most 3 % | 0.93 % | 1.94 % | 0.43 % | extracted core |
+| Test-mode f0 error, code 4, 8 noisy records averaged (2) | at most 3 % | 1.17 % | 1.24 % | 1.19 % | extracted core |
+| Test-mode f0 error, codes 0 and 15, 8 noisy records averaged (own row) (2) | at most 3 % | 1.47 % | 1.49 % | 1.42 % | extracted core |
 | Pilot rejection from power-up | at least 12 dB | 18.2 dB | 14.8 dB | 18.9 dB | extracted core |
 | Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | 0 us | 0 us | 0 us | extracted core |
 | Bias loop phase margin | at least 45 deg | 83.0 deg | 84.1 deg | 81.9 deg | extracted core |
@@ -56,6 +56,8 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | Stretch: dynamic range | at least 50 dB | 42.9 dB (missed) | 40.69 dB (missed) | 45.0 dB (missed) | extracted core |
 
 (1) From the model bench, `signoff sim signoff/galpilot.toml model --corner C` on 926c2d9, which was built after the 6d02da1 run.
+
+(2) The 95th percentile over 200 seeded bursts of noise drawn from the testmode bench's own .noise density at TOUT and added to its transient record, from the testmode bench at each corner in `make testnoise` on a914961, which was built after the 6d02da1 run. The row at codes 0 and 15 gives the worse of the two codes.
 
 The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz (the per-source noise split at slow in the design failure notes, schematic and extracted runs), where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
 
@@ -121,7 +123,7 @@ The crossings that the specification's ranges allow beyond the three corners are
 
 ## Records
 
-The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, dr, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`.
+The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, dr, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`. The record of the test-mode f0 error against the number of averaged records runs on the extracted core instead, by `make testnoise` (see Test mode).
 
 ## Contents
 
@@ -129,13 +131,15 @@ The records that are too long for CI run on the Verilog-A CCCDTA model, fitted b
 |---|---|
 | cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift |
 | benches/ | ngspice decks of the rows, the shared bench fixture and the design review deck |
-| galpilot/ | the test-mode estimator, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
+| galpilot/ | the test-mode estimator and its noise draws, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
 | layout/ | the script that draws the core, its picture script and the layout rule measurement |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
 | signoff/ | the configurations of the filter and of the drawn core, the locked limits copy and the pending list |
 | crossings/ | the configuration of the crossings, which adds corners to the sign-off configuration |
-| doc/ | the datasheet and its plots, the design review, the design failures, the crossings record and the model records (doc/records) |
+| doc/ | the datasheet and its plots, the design review, the design failures, the crossings record, and the model records and the test-mode record (doc/records) |
 
 ## Test mode
 
-With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT. `python3 -m galpilot.testmode --dir RUNDIR` estimates f0 and Q from the TOUT waveform that the testmode bench writes. The estimator, `galpilot.estimate.estimate(time, voltage, period)`, skips five load time constants or a tenth of the nominal period, whichever is longer, and fits a second-order linear predictor with a constant term over two nominal periods. The record must be sampled at least 200 times a nominal period.
+With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT, where the filter rings at f0. A tester toggles TEST eight times, averages the eight TOUT records aligned on the rising edge of TEST, and estimates f0 and Q from the average with `galpilot.estimate.estimate(time, voltage, period)`. The estimator skips five time constants of the TOUT load, fits a damped sinusoid with an offset to every sample of two nominal periods by least squares, and refits with the residual's noise colour whitened. The record must be sampled at least 200 times a nominal period. The datasheet gives the procedure, the noise at TOUT and the f0 error against the number of records.
+
+The testmode bench runs .noise at TOUT with TEST high. Its post script (`python3 -m galpilot.testmode --dir RUNDIR`) draws 200 seeded bursts of noise from that density, each one continuous sequence over the TEST cycles, averages eight records of each burst onto the transient record, and prints the 95th percentile of the f0 error against the AC f0, which the test rows judge. `make testnoise` runs the bench at every corner and rewrites the record of the f0 error against 1 to 64 averaged records under doc/records. It takes about four minutes on three cores and is kept out of CI and `make signoff`.
