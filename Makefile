@@ -48,7 +48,9 @@ datasheet:
 signoff: gds osdi
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 
 # every block's shortest bench at the crossings, written to doc/crossings.md
