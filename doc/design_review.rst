@@ -70,7 +70,7 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
    * - 12
      - The f0 error rows had an upper limit only and the error was not defined as a magnitude, so an estimate 10 percent low would pass.
      - hides a wrong estimate
-     - f0_err_pct is 100 |f0_test - f0_ac| / f0_ac. The model's figure will be defined the same way against the extracted core.
+     - f0_err_pct is 100 abs(f0_test - f0_ac) / f0_ac. The model's figure will be defined the same way against the extracted core.
      - Tests of galpilot.testmode with the estimate both above and below the AC figure. The model row is not built yet and is on the pending list.
    * - 13
      - A few millivolts of differential DC at the input must be absorbed by OTA2's loop copy, whose range falls with the code, so f0 and Q drop at low codes.
