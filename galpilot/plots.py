@@ -13,7 +13,7 @@ import numpy as np
 
 from galpilot import testmode
 from galpilot.estimate import FIT_PERIODS, estimate, skip_time
-from galpilot.noise import averaged_records, draw, read_density
+from galpilot.noise import read_density
 from galpilot.records import read_figures, read_waveform, reporter
 from galpilot.sweep import SweepError, signoff_sim
 
@@ -198,12 +198,8 @@ def plot_testmode(output, label):
     frequency, density = read_density(os.path.join(folder, testmode.DENSITY_FILE))
 
     # Draw the first burst of the bench, one record and the tester's average
-    step = testmode.uniform_step(time)
-    pitch = int(round(testmode.TEST_CYCLE_PERIODS * period / step))
-    total = (testmode.SPAN_RECORDS - 1) * pitch + time.size
-    sequence = draw(frequency, density, step, total, np.random.default_rng(testmode.SEED))
-    single = voltage + averaged_records(sequence, pitch, time.size, 1)
-    averaged = voltage + averaged_records(sequence, pitch, time.size, testmode.RECORDS)
+    single, averaged = next(testmode.bursts_of_records(
+        time, voltage, period, frequency, density, [1, testmode.RECORDS], bursts=1))
 
     # Estimate the average, as the post script does
     f0_hz, q = estimate(time, averaged, period)

@@ -75,17 +75,15 @@ def percentile(errors, share=PERCENTILE):
     return float(errors[max(rank, 0)])
 
 
-def burst_estimates(time, voltage, period, frequency, density, counts,
-                    bursts=BURSTS, seed=SEED, span=SPAN_RECORDS):
-    """Return f0 and Q of noisy averaged records, a row per burst.
+def bursts_of_records(time, voltage, period, frequency, density, counts,
+                      bursts=BURSTS, seed=SEED, span=SPAN_RECORDS):
+    """Yield, for each burst, the noisy averages of the first n records.
 
     Each burst is one continuous noise sequence spanning span TEST cycles,
-    cut at the rising edges of TEST, so that the flicker that
-    neighbouring records share stays in. The first n records of a burst are
-    averaged onto the noiseless record for each n in counts. A refused
-    estimate is NaN.
+    cut at the rising edges of TEST, so that the flicker that neighbouring
+    records share stays in. The first n records of a burst are averaged onto
+    the noiseless record for each n in counts, which must be sorted.
     """
-    counts = sorted(set(int(count) for count in counts))
     if not counts or counts[0] < 1 or counts[-1] > span:
         raise ValueError(
             f"record counts must lie from 1 to {span}, got {counts}")
@@ -101,15 +99,28 @@ def burst_estimates(time, voltage, period, frequency, density, counts,
     total = (span - 1) * pitch + length
 
     generator = np.random.default_rng(seed)
+    for _ in range(bursts):
+        sequence = draw(frequency, density, step, total, generator)
+        yield [voltage + averaged_records(sequence, pitch, length, count)
+               for count in counts]
+
+
+def burst_estimates(time, voltage, period, frequency, density, counts,
+                    bursts=BURSTS, seed=SEED, span=SPAN_RECORDS):
+    """Return the counts, and f0 and Q of the noisy averages, a row per burst.
+
+    A refused estimate is NaN.
+    """
+    counts = sorted(set(int(count) for count in counts))
     f0 = np.full((bursts, len(counts)), np.nan)
     q = np.full((bursts, len(counts)), np.nan)
-    for burst in range(bursts):
-        sequence = draw(frequency, density, step, total, generator)
-        for column, count in enumerate(counts):
-            noise = averaged_records(sequence, pitch, length, count)
+    records = bursts_of_records(time, voltage, period, frequency, density,
+                                counts, bursts, seed, span)
+    for burst, averages in enumerate(records):
+        for column, average in enumerate(averages):
             try:
                 f0[burst, column], q[burst, column] = estimate(
-                    time, voltage + noise, period)
+                    time, average, period)
             except ValueError:
                 pass
     return counts, f0, q
