@@ -142,4 +142,4 @@ The records that are too long for CI run on the Verilog-A CCCDTA model, fitted b
 
 With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT, where the filter rings at f0. A tester toggles TEST eight times, averages the eight TOUT records aligned on the rising edge of TEST, and estimates f0 and Q from the average with `galpilot.estimate.estimate(time, voltage, period)`. The estimator skips five time constants of the TOUT load, fits a damped sinusoid with an offset to every sample of two nominal periods by least squares, and refits with the residual's noise colour whitened. The record must be sampled at least 200 times a nominal period. The datasheet gives the procedure, the noise at TOUT and the f0 error against the number of records.
 
-The testmode bench runs .noise at TOUT with TEST high. Its post script (`python3 -m galpilot.testmode --dir RUNDIR`) draws 200 seeded bursts of noise from that density, each one continuous sequence over the TEST cycles, averages eight records of each burst onto the transient record, and prints the 95th percentile of the f0 error against the AC f0, which the test rows judge. `make testnoise` runs the bench at every corner and rewrites the record of the f0 error against 1 to 64 averaged records under doc/records. It takes about four minutes on three cores and is kept out of CI and `make signoff`.
+The testmode bench runs .noise at TOUT with TEST high. Its post script (`python3 -m galpilot.testmode --dir RUNDIR`) draws 200 seeded bursts of noise from that density, each one continuous sequence over the TEST cycles, averages eight records of each burst onto the transient record, and prints the 95th percentile of the f0 error against the AC f0, which the test rows judge. `make testnoise` runs the bench at every corner and rewrites the record of the f0 error against 1 to 64 averaged records under doc/records. It takes about four minutes on three cores and is kept out of CI and `make signoff`. In the sign-off the .noise runs and the draws add about 1.5 CPU minutes, since the nine post scripts took 4 to 18 s each in the CI run of 99e69f6, which took 25.8 minutes in all on 8 cores.

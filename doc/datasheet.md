@@ -166,7 +166,7 @@ The model and the extracted core reach -40 dB THD at the same amplitude within 0
 
 ## Test mode
 
-With TEST high, the test block steers the output current from OUT to TOUT and switches a current step of IB13/24 into z1. The filter rings at f0 with its own Q, and TOUT carries the ringing current into its load. At code 4 and tt the ringing at TOUT is about 25 mV peak into the 20 kOhm and 1 pF load (testmode bench, extracted core). The step is kept this small because a larger one pulls OTA2 off its rest point and lowers the ringing frequency.
+With TEST high, the test block steers the output current from OUT to TOUT and switches a current step of IB13/24 into z1. The filter rings at f0 with its own Q, and TOUT carries the ringing current into its load. At code 4 and tt the ringing at TOUT is about 25 mV peak into the 20 kOhm and 1 pF load (testmode bench, extracted core, `signoff sim` in `make plots` on e43a74e). The step is kept this small because a larger one pulls OTA2 off its rest point and lowers the ringing frequency.
 
 A single record is noisy. TOUT carries the filter's own output noise, which is largest near f0, where it is the input noise passed by the bandpass, and is band-limited by the 20 ns pole of the TOUT load. With TEST high the noise from 1 kHz to 500 MHz is:
 
@@ -209,7 +209,7 @@ Eight is the smallest power of two for which the 95th percentile of the f0 error
 
 *95th percentile of the f0 error against the AC-measured f0 over 200 seeded bursts, extracted core (record of the test-mode f0 error against the records averaged, `make testnoise` on a914961). Each burst is one continuous noise sequence drawn from the .noise density above, so that the flicker which neighbouring records share stays in, and it is added to the noiseless ringing that the transient gives. No record was refused.*
 
-The noiseless ringing alone reads f0 0.32 to 0.52 percent below the AC figure at every corner and code, because the step holds OTA2 slightly off its rest point while the filter rings. That part does not average away.
+The noiseless ringing alone reads f0 0.32 to 0.52 percent below the AC figure at every corner and code (the same record, extracted core), because the step holds OTA2 slightly off its rest point while the filter rings. That part does not average away.
 
 ![Test-mode ringing](testmode_ringing.png)
 
@@ -228,7 +228,7 @@ You can run the estimator on a folder that the testmode bench wrote with `python
 
 It refuses a record that is garbled, flat, too short, too coarse or does not ring, with a ValueError that says why. A record does not ring when the fit grows, lands outside the scan, has Q at or under 0.6, or leaves a residual larger than a quarter of the fitted ringing in RMS. One estimate takes 3 to 9 ms on one core, with medians of 7.0, 3.5 and 2.9 ms at codes 0, 4 and 15 (a private benchmark of 50 noisy single records at tt, timed outside the tests). The skip assumes the 20 ns load of the testbenches. If your tester loads TOUT more heavily, the pad pole lasts longer and the estimate moves.
 
-The rows `test_f0` (code 4) and `test_f0_edges` (codes 0 and 15) judge the 95th percentile of eight averaged records against the specification's 3 percent at every corner. The testmode bench prints it as f0_err_pct, beside the single-record percentile (f0_err_single_pct), the count of refused records and the noiseless figure. No row holds the estimate of Q. At tt the averaged records give a median Q of 0.94, 0.98 and 1.14 at codes 0, 4 and 15 against 0.950, 0.995 and 1.166 from the ac bench.
+The rows `test_f0` (code 4) and `test_f0_edges` (codes 0 and 15) judge the 95th percentile of eight averaged records against the specification's 3 percent at every corner. The testmode bench prints it as f0_err_pct, beside the single-record percentile (f0_err_single_pct), the count of refused records and the noiseless figure. No row holds the estimate of Q. At tt the averaged records give a median Q of 0.94, 0.98 and 1.14 at codes 0, 4 and 15 (testmode bench, sign-off run, extracted core) against 0.950, 0.995 and 1.166 from the ac bench (`signoff sim` at tt on a7b66be, extracted core).
 
 ## Verilog-A model
 
