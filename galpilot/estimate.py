@@ -4,18 +4,22 @@ import numpy as np
 
 from galpilot.records import check_record
 
-# TOUT load of 20 kOhm and 1 pF
+# TOUT load of the testbenches, 20 kOhm and 1 pF
 LOAD_TAU_S = 20e-9
+# Refuse a load as slow as the nominal period, which leaves under a sixth of
+# the ringing and an exponential that the offset can no longer tell apart
+MAX_LOAD_TAU_PERIODS = 1.0
 
-# Skip the same time at every code. At Q = 1 the envelope falls to e^-pi,
-# 4 percent, in a period, so a skip that grew with the period would cut the
-# largest part of the ringing at code 0.
-SKIP_LOAD_TAUS = 5
+# Skip the switching glitch, which settles in about 12 ns at TOUT in the
+# testmode bench. The load's own exponential is fitted rather than skipped,
+# so a heavier load needs no longer skip. At Q = 1 the envelope falls to
+# e^-pi, 4 percent, in a period, so the skip is the same at every code.
+EDGE_SKIP_S = 20e-9
 FIT_PERIODS = 2.0
 MIN_FIT_PERIODS = 1.5
 MIN_PEAK_TO_PEAK_V = 1e-9
-# The bench's 1 ns step meets this at every code
-MIN_SOURCE_SAMPLES_PER_PERIOD = 200
+# A digitizer at 100 MS/s gives 35 samples a period at code 15
+MIN_SAMPLES_PER_PERIOD = 16
 
 # Coarse scan of f0 over nominal
 SCAN_LOWEST = 0.5
@@ -49,26 +53,44 @@ MIN_RINGING_TO_RESIDUAL = 4.0
 
 def skip_time(period):
     """Time after the edge that the fit leaves out, the same at any period."""
-    return SKIP_LOAD_TAUS * LOAD_TAU_S
+    return EDGE_SKIP_S
 
 
-def check_inputs(time, voltage, period):
-    """Return time, voltage and period as checked floats."""
+def positive_seconds(value, name):
+    """Return value as a positive finite float, else refuse it."""
+    if isinstance(value, (str, bytes, bool, np.bool_)):
+        raise ValueError(f"{name} must be a number of seconds, got {value!r}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(
+            f"{name} must be a number of seconds, got {value!r}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive and finite, got {value}")
+    return value
+
+
+def check_inputs(time, voltage, period, load_tau):
+    """Return time, voltage, period and load_tau as checked floats."""
     if time is None or voltage is None or period is None:
         raise ValueError("time, voltage and period are all required")
-    try:
-        period = float(period)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"inputs must be numbers: {error}") from None
-    if not np.isfinite(period) or period <= 0:
-        raise ValueError(f"period must be positive and finite, got {period}")
+    period = positive_seconds(period, "period")
+    load_tau = positive_seconds(load_tau, "load_tau")
+    if load_tau > MAX_LOAD_TAU_PERIODS * period:
+        raise ValueError(
+            f"load_tau of {load_tau:.4g} s is over {MAX_LOAD_TAU_PERIODS:g} "
+            f"nominal period of {period:.4g} s: the load filters the ringing "
+            f"away")
     time, voltage = check_record(time, voltage, "voltage")
-    return time, voltage, period
+    return time, voltage, period, load_tau
 
 
 def fit_window(time, voltage, period):
-    """Return the window's time in periods from its start, and its samples."""
-    # Skip the edge and the pad pole
+    """Return the window's time and widest step in periods, and its samples.
+
+    The window's time starts at zero.
+    """
+    # Skip the switching glitch
     start = time[0] + skip_time(period)
     available = time[-1] - start
     if available < MIN_FIT_PERIODS * period:
@@ -78,15 +100,15 @@ def fit_window(time, voltage, period):
             f"{MIN_FIT_PERIODS * period:.4g} s needed")
     end = start + min(FIT_PERIODS * period, available)
 
-    # Check the source steps over the window
+    # Check the sample steps over the window
     first = max(np.searchsorted(time, start, side="right") - 1, 0)
     last = min(np.searchsorted(time, end, side="left"), time.size - 1)
     widest = np.max(np.diff(time[first:last + 1]))
-    if widest > period / MIN_SOURCE_SAMPLES_PER_PERIOD * (1 + 1e-6):
+    if widest > period / MIN_SAMPLES_PER_PERIOD * (1 + 1e-6):
         raise ValueError(
             f"record too coarse: a time step of {widest:.4g} s in the fit "
-            f"window, at most period/{MIN_SOURCE_SAMPLES_PER_PERIOD} = "
-            f"{period / MIN_SOURCE_SAMPLES_PER_PERIOD:.4g} s allowed")
+            f"window, at most period/{MIN_SAMPLES_PER_PERIOD} = "
+            f"{period / MIN_SAMPLES_PER_PERIOD:.4g} s allowed")
 
     # Take every sample of the window
     inside = (time >= start) & (time <= end)
@@ -95,7 +117,7 @@ def fit_window(time, voltage, period):
         raise ValueError(
             f"flat record: peak to peak {np.ptp(samples):.3g} V after the "
             f"skip, under {MIN_PEAK_TO_PEAK_V:.3g} V")
-    return (time[inside] - start) / period, samples
+    return (time[inside] - start) / period, widest / period, samples
 
 
 def thin(time, samples):
@@ -105,8 +127,11 @@ def thin(time, samples):
     return time[::stride], samples[::stride]
 
 
-def scan(time, samples):
-    """Return the decay and damped frequency of the best Q = 1 scan point."""
+def scan(time, samples, load):
+    """Return the decay and damped frequency of the best Q = 1 scan point.
+
+    load is the load's time constant in periods.
+    """
     # Space the scan points evenly in log f0
     ratios = np.geomspace(SCAN_LOWEST, SCAN_HIGHEST, SCAN_POINTS)
     natural = 2 * np.pi * ratios[:, np.newaxis]
@@ -115,9 +140,10 @@ def scan(time, samples):
 
     # Solve the normal equations of every scan point at once
     envelope = np.exp(-decay * time)
+    settling = np.broadcast_to(np.exp(-time / load), envelope.shape)
     columns = np.stack([envelope * np.cos(damped * time),
                         envelope * np.sin(damped * time),
-                        np.ones_like(envelope)], axis=1)
+                        settling, np.ones_like(envelope)], axis=1)
     gram = np.einsum("pin,pjn->pij", columns, columns)
     projections = columns @ samples
     coefficients = np.linalg.solve(gram, projections[..., np.newaxis])[..., 0]
@@ -131,20 +157,25 @@ def unchanged(values):
     return values
 
 
-def model_columns(time, decay, damped):
-    """Return the damped cosine, sine and offset columns."""
+def model_columns(time, decay, damped, load):
+    """Return the damped cosine and sine, load settling and offset columns.
+
+    The step through a first-order load is the ringing plus the load's own
+    exponential, so its time constant in periods, load, adds one linear column.
+    """
     envelope = np.exp(-decay * time)
     return np.column_stack([envelope * np.cos(damped * time),
                             envelope * np.sin(damped * time),
+                            np.exp(-time / load),
                             np.ones_like(time)])
 
 
-def project(time, samples, decay, damped, whitening):
+def project(time, samples, decay, damped, load, whitening):
     """Return the linear coefficients, the residual and the Jacobian.
 
     samples are whitened already, and whitening maps the model columns alike.
     """
-    raw = model_columns(time, decay, damped)
+    raw = model_columns(time, decay, damped, load)
     columns = whitening(raw)
 
     # Solve through a pseudo-inverse, which stays sound as damped goes to zero
@@ -163,14 +194,15 @@ def project(time, samples, decay, damped, whitening):
     return coefficients, residual, spanned - derivatives
 
 
-def refine(time, samples, decay, damped, whitening=unchanged):
+def refine(time, samples, decay, damped, load, whitening=unchanged):
     """Return the pole, coefficients and residual at the least-squares minimum.
 
     The pole is decay and damped frequency, and the residual is whitened.
     """
     samples = whitening(samples)
     pole = np.array([decay, damped])
-    coefficients, residual, jacobian = project(time, samples, *pole, whitening)
+    coefficients, residual, jacobian = project(time, samples, *pole, load,
+                                               whitening)
     cost = residual @ residual
     damping = 1e-3
 
@@ -184,7 +216,7 @@ def refine(time, samples, decay, damped, whitening=unchanged):
             step = np.linalg.solve(hessian + damping * scale, -gradient)
             trial = pole + step
             if np.max(np.abs(trial)) < MAX_RATE:
-                outcome = project(time, samples, *trial, whitening)
+                outcome = project(time, samples, *trial, load, whitening)
                 if outcome[1] @ outcome[1] <= cost:
                     break
             damping *= 10
@@ -204,11 +236,15 @@ def refine(time, samples, decay, damped, whitening=unchanged):
         f"{MAX_ITERATIONS} iterations")
 
 
-def bins(window):
-    """Return the first sample and the sample count of each whole bin."""
-    # Every bin holds at least three samples at the coarsest step allowed
-    index = np.floor(window * BINS_PER_PERIOD).astype(int)
-    index = index[index < int(window[-1] * BINS_PER_PERIOD)]
+def bins(window, widest):
+    """Return the first sample and the sample count of each whole bin.
+
+    widest is the widest sample step in periods.
+    """
+    # Widen the bins to the widest step, so that none is empty
+    per_period = min(BINS_PER_PERIOD, int(np.floor(1 / widest)))
+    index = np.floor(window * per_period).astype(int)
+    index = index[index < int(window[-1] * per_period)]
     firsts = np.flatnonzero(np.diff(index, prepend=-1))
     counts = np.diff(np.append(firsts, index.size))
     return firsts, counts
@@ -291,29 +327,32 @@ def f0_and_q(decay, damped, period):
     return float(f0), float(q)
 
 
-def estimate(time, voltage, period, whiten=True):
+def estimate(time, voltage, period, load_tau=LOAD_TAU_S, *, whiten=True):
     """Return f0 in Hz and Q from the ringing of a TOUT step response.
 
-    time starts at the switching edge and period is 1/f0 nominal. whiten
-    refits with the noise colour of the record whitened, and False keeps
-    the plain least-squares fit.
+    time starts at the switching edge and period is 1/f0 nominal, both in
+    seconds. load_tau is the time constant of the load on TOUT that the
+    tester states, R times C. whiten refits with the noise colour of the
+    record whitened, and False keeps the plain least-squares fit.
     """
     if not isinstance(whiten, (bool, np.bool_)):
         raise ValueError(f"whiten must be True or False, got {whiten!r}")
-    time, voltage, period = check_inputs(time, voltage, period)
-    window, samples = fit_window(time, voltage, period)
+    time, voltage, period, load_tau = check_inputs(time, voltage, period,
+                                                   load_tau)
+    window, widest, samples = fit_window(time, voltage, period)
+    load = load_tau / period
 
     # Scale to unit RMS about the mean
     samples = samples - np.mean(samples)
     samples = samples / np.sqrt(np.mean(samples ** 2))
 
-    # Fit a damped sinusoid with an offset
-    start = scan(*thin(window, samples))
-    pole, coefficients, residual = refine(window, samples, *start)
+    # Fit a damped sinusoid with the load's settling and an offset
+    start = scan(*thin(window, samples), load)
+    pole, coefficients, residual = refine(window, samples, *start, load)
 
     # Refuse what does not ring
     f0_and_q(*pole, period)
-    ringing = model_columns(window, *pole)[:, :2] @ coefficients[:2]
+    ringing = model_columns(window, *pole, load)[:, :2] @ coefficients[:2]
     ringing_rms = np.sqrt(np.mean(ringing ** 2))
     residual_rms = np.sqrt(np.mean(residual ** 2))
     if ringing_rms < MIN_RINGING_TO_RESIDUAL * residual_rms:
@@ -325,8 +364,8 @@ def estimate(time, voltage, period, whiten=True):
         return f0_and_q(*pole, period)
 
     # Refit with the residual's own noise colour whitened
-    firsts, counts = bins(window)
+    firsts, counts = bins(window, widest)
     predictors, powers = noise_model(bin_means(residual, firsts, counts))
     whitening = whitener(firsts, counts, predictors, powers)
-    pole, _, _ = refine(window, samples, *pole, whitening)
+    pole, _, _ = refine(window, samples, *pole, load, whitening)
     return f0_and_q(*pole, period)

@@ -132,7 +132,7 @@ def f0_errors(records, true_f0_ratio=1.0, whiten=True):
     refusals = 0
     for time, voltage, period in records:
         try:
-            f0, _ = estimate(time, voltage, period, whiten)
+            f0, _ = estimate(time, voltage, period, whiten=whiten)
         except ValueError:
             refusals += 1
             continue
@@ -193,8 +193,8 @@ def test_estimate_ignores_the_edge_before_the_skip():
 
 
 @pytest.mark.parametrize("code", [0, 4, 15])
-def test_skip_is_five_load_time_constants_at_every_code(code):
-    assert skip_time(nominal_period(code)) == pytest.approx(100e-9)
+def test_skip_is_20_ns_at_every_code(code):
+    assert skip_time(nominal_period(code)) == pytest.approx(20e-9)
 
 
 def test_estimate_accepts_plain_lists():
@@ -235,10 +235,17 @@ def test_estimate_rejects_a_short_record():
         estimate(time, voltage, period)
 
 
-def test_estimate_rejects_a_record_too_coarse_to_interpolate():
-    time, voltage, period = record(1e6, 1.0, 1e6, points_per_period=100)
+def test_estimate_rejects_a_record_under_sixteen_samples_a_period():
+    time, voltage, period = record(1e6, 1.0, 1e6, points_per_period=15)
     with pytest.raises(ValueError, match="too coarse"):
         estimate(time, voltage, period)
+
+
+def test_estimate_takes_sixteen_samples_a_period():
+    time, voltage, period = record(1e6, 1.0, 1e6, points_per_period=16)
+    f0, q = estimate(time, voltage, period)
+    assert f0 == pytest.approx(1e6, rel=1e-3)
+    assert q == pytest.approx(1.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("index", [0, 1000, 3999])
@@ -296,7 +303,7 @@ def test_estimate_rejects_an_overdamped_record():
 def test_estimate_rejects_a_whiten_flag_that_is_not_true_or_false(whiten):
     time, voltage, period = record(1e6, 1.0, 1e6)
     with pytest.raises(ValueError, match="whiten"):
-        estimate(time, voltage, period, whiten)
+        estimate(time, voltage, period, whiten=whiten)
 
 
 @pytest.mark.parametrize("period", [0.0, -1e-6, np.nan, np.inf])
@@ -361,11 +368,7 @@ def test_estimate_refuses_pure_noise(code):
             estimate(time, NOISE_RMS_V["tt"][code] * row, period)
 
 
-@pytest.mark.parametrize("code", [
-    0, 4, pytest.param(15, marks=pytest.mark.xfail(strict=False, reason=(
-        "the fit has no slope term: a ramp of 3 percent of the peak over "
-        "the 0.7 us window biases f0 by -1.2 percent, and the 95th "
-        "percentile of 1.99 percent sits on the 2 percent bound")))])
+@pytest.mark.parametrize("code", [0, 4, 15])
 def test_estimate_holds_f0_under_a_slow_drift(code):
     errors, refusals = f0_errors(noisy_records(code, 1.0, 16, drift=0.03))
     assert refusals == 0
