@@ -14,6 +14,9 @@ xfix vdd vddd 0 vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin 
 Vout out outl 0
 Vtout tout toutl 0
 
+* save the measured nodes only
+.save i(vout) v(xdut.xcore.z2) v(xdut.z1)
+
 .control
 set num_threads=1
 foreach c 0 4 15

@@ -29,6 +29,9 @@ Vout iout mid 0
 
 xcore vdd 0 inp inn z1 iout ib13 ib23 isp isn is1 is2 vbp vref vcc vcp vcn core
 
+* save the measured nodes only
+.save i(vout)
+
 .control
 set num_threads=1
 op

@@ -17,6 +17,11 @@ Vtout tout toutl 0
 * dr_db is the peak input amplitude at -40 dB THD over the RMS input-referred
 * noise from 0.1 to 10 MHz. The RMS-over-RMS figure is 3 dB lower.
 
+* save the measured nodes only
+* Keep inoise_spectrum with the total: the noise analysis stops with an error when
+* its spectrum plot would hold nothing.
+.save i(vout) inoise_spectrum inoise_total
+
 .control
 set num_threads=1
 set wr_singlescale

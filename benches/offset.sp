@@ -18,6 +18,9 @@ Vtout tout toutl 0
 * codes 0 and 1 with none and with 2 mV of either sign, and the largest move
 * is printed.
 
+* save the measured nodes only
+.save i(vout)
+
 .control
 set num_threads=1
 set worst = 0

@@ -16,6 +16,9 @@ xfix vdd vddd 0 vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin 
 Vout out outl 0
 Vtout tout toutl 0
 
+* save the measured nodes only
+.save i(vout)
+
 .control
 set num_threads=1
 set wr_singlescale

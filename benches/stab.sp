@@ -28,6 +28,10 @@ Vfinject fgate xdut.vcc dc 0 ac 0
 * VT ln 8 at the run's temperature
 Bvt vtln8 0 V = 8.617333e-5*(temper+273.15)*ln(8)
 
+* save the measured nodes only
+.save v(vtln8) v(xdut.xbias.core8) v(xdut.xbias.diode8) v(xdut.xbias.emitter)
++ v(gate) v(xdut.xbias.amp) v(fgate) v(xdut.vcc)
+
 .control
 set num_threads=1
 let w = @n.xdut.xbias.xmdrive.nsg13_hv_nmos[w]

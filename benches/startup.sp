@@ -22,6 +22,14 @@ Vtout tout toutl 0
 * VT ln 8 at the run's temperature
 Bvt vtln8 0 V = 8.617333e-5*(temper+273.15)*ln(8)
 
+* save the measured nodes only
+.save v(vtln8) v(xdut.xbias.core8) v(xdut.xbias.diode8)
++ v(xdut.xcore.x1_cp) v(xdut.xcore.x1_cn) v(xdut.xcore.x1_ca) v(xdut.xcore.x1_cb)
++ v(xdut.xcore.x2_cp) v(xdut.xcore.x2_cn) v(xdut.xcore.x2_ca) v(xdut.xcore.x2_cb)
++ v(inp) v(inn) v(xdut.ib13) v(xdut.ib23) v(xdut.isp) v(xdut.isn)
++ v(xdut.xbias.core1) v(xdut.xbias.collector) v(xdut.xbias.emitter)
++ v(xdut.xbias.replica) v(vcmi) v(xdut.vbp)
+
 .control
 set num_threads=1
 * Steps stay under 5 ns through a 10 us ramp and 10 ns through a slow one:

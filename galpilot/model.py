@@ -335,6 +335,7 @@ RESPONSE = [
 def core_deck(header, netlist):
     lines = ["* Extracted core at code 4, closed loop", f".include {header}"]
     lines += core_circuit(netlist, holds=False)
+    lines += [".save i(vib13) i(vib23) i(vout)"]
     lines += [".control", "  set num_threads=1", "  set numdgt=12", "  op"]
     for name, vector in (("ib13", "i(vib13)"), ("ib23", "i(vib23)")):
         lines += [f"  let dc_{name} = {vector}", f"  print dc_{name}"]
@@ -345,6 +346,7 @@ def core_deck(header, netlist):
 def codes_deck(header, netlist):
     lines = ["* Tail currents of the extracted core at every code", f".include {header}"]
     lines += core_circuit(netlist, holds=False)
+    lines += [".save i(vib13) i(vib23)"]
     lines += [".control", "  set num_threads=1", "  set numdgt=12"]
     for code in range(16):
         lines += [f"  alterparam code={code}", "  reset", "  op",
@@ -375,6 +377,7 @@ def blocks_deck(header, netlist, f0_hz, caps):
     lines += ["Vc1 c1 0 0 ac 1", "Vc2 c2 0 0 ac 1"]
     senses = {"sip": "i(vsip)", "sin": "i(vsin)", "z1": "i(vhz1)", "z2": "i(vhz2)",
               "isp": "i(vhisp)", "isn": "i(vhisn)", "iout": "i(vout)"}
+    lines += [".save " + " ".join([*senses.values(), "i(vc1)", "i(vc2)"])]
     lines += [".control", "  set num_threads=1", "  set numdgt=12", "  op"]
     lines += block_runs(senses, f0_hz)
     lines += ["  let dc_c1 = real(-imag(i(vc1))/(2*pi*frequency))",
@@ -415,7 +418,7 @@ def source_lines(sources):
 def biquad_deck(header, library, title=f"Model biquad at code {CODE}"):
     lines = [f"* {title}", f".include {header}", f".include {library}"]
     lines += source_lines(["Vd vd 0 0 ac 1"])
-    lines += [".control", "  set num_threads=1", "  set numdgt=12", "  op",
+    lines += [".save i(vout)", ".control", "  set num_threads=1", "  set numdgt=12", "  op",
               "  ac dec 200 1e4 1e8", *RESPONSE, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
