@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OPENVAF ?= openvaf
 
-.PHONY: all test gds osdi signoff crossings sweep testnoise plots datasheet clean
+.PHONY: all test gds osdi signoff crossings sweep testnoise benchmark plots datasheet clean
 
 all: test gds osdi
 
@@ -63,10 +63,15 @@ crossings:
 sweep: gds osdi
 	$(PYTHON) -m galpilot.sweep --out build/sweep --records doc/records
 
-# test-mode f0 error against the records averaged, from the testmode bench at every corner
+# test-mode f0 and Q errors against the records averaged, the load and the sample step, from
+# the testmode bench at every corner and with 10 pF on TOUT at tt
 # It is kept out of CI and make signoff. It fails when a point fails, and writes the record all the same.
 testnoise: gds osdi
 	$(PYTHON) -m galpilot.testnoise --out build/testnoise --records doc/records
+
+# time of one test-mode estimate on seeded synthetic records, printed and not judged
+benchmark:
+	$(PYTHON) -m galpilot.benchmark
 
 clean:
 	rm -rf build

@@ -4,8 +4,9 @@
 
 * Drives galpilot as a chip would: a differential stage whose common mode senses VCMI,
 * 1 kOhm source resistors, CODE and TEST from standard-cell buffers on vddd, and the
-* pad loads of OUT and TOUT at outl and toutl. The bench puts its current sense between.
-.subckt fixture vdd vddd vss vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin code=4
+* pad loads of OUT and TOUT at outl and toutl, ctout pF on TOUT. The bench puts its current
+* sense between.
+.subckt fixture vdd vddd vss vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin code=4 ctout=1
 
 * driving stage, common mode taken from vcmi
 Ecm cm vss vcmi vss 1
@@ -31,6 +32,6 @@ Vmid mid vss {vdd/2}
 XRout outl mid vss rppd w=1u l=77.7u b=0               ; 20 kOhm
 XCout outl vss cap_cmim w=25.8u l=25.8u                ; 1 pF
 XRtout toutl mid vss rppd w=1u l=77.7u b=0
-XCtout toutl vss cap_cmim w=25.8u l=25.8u
+XCtout toutl vss cap_cmim w={25.8u*sqrt(ctout)} l={25.8u*sqrt(ctout)}
 
 .ends fixture

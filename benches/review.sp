@@ -22,6 +22,10 @@ Rp fixp inp 1
 Rn fixn inn 1
 Iload vcmi 0 {iload}
 
+* save the measured nodes only
+* A noise analysis runs only when its spectrum and total are both saved.
+.save i(vout) onoise_spectrum onoise_total
+
 .control
 set num_threads=1
 
@@ -60,6 +64,11 @@ foreach case 1 2 3 4
   echo "case{$case}_q = $&q"
   echo "case{$case}_gain_db = $&gdb"
 end
+
+* noise of the TOUT load with TEST low, over the band of the test-mode records
+noise v(toutl) vd dec 20 1k 500meg
+let tout_load_noise_uv = onoise_total*1e6
+echo "tout_load_noise_uv = $&tout_load_noise_uv"
 .endc
 
 .end

@@ -14,7 +14,7 @@ import numpy as np
 from galpilot import testmode
 from galpilot.estimate import FIT_PERIODS, estimate, skip_time
 from galpilot.noise import read_density
-from galpilot.records import read_figures, read_waveform, reporter
+from galpilot.records import read_waveform, reporter
 from galpilot.sweep import SweepError, signoff_sim
 
 matplotlib.use("Agg")
@@ -192,7 +192,7 @@ def plot_thd(record, checks, output):
 
 def plot_testmode(output, label):
     folder = run_folder(TESTMODE_FOLDER, "testmode")
-    figures = read_figures(os.path.join(folder, testmode.FIGURES_FILE), testmode.REQUIRED_KEYS)
+    figures = testmode.bench_figures(folder)
     period = figures["period_s"]
     time, voltage = testmode.edge_record(folder, period)
     frequency, density = read_density(os.path.join(folder, testmode.DENSITY_FILE))
@@ -202,7 +202,7 @@ def plot_testmode(output, label):
         time, voltage, period, frequency, density, [1, testmode.RECORDS], bursts=1))
 
     # Estimate the average, as the post script does
-    f0_hz, q = estimate(time, averaged, period)
+    f0_hz, q = estimate(time, averaged, period, figures["load_tau_s"])
     error = 100 * abs(f0_hz / 1e6 - figures["f0_ac_mhz"]) / figures["f0_ac_mhz"]
     progress(f"estimate f0 {f0_hz / 1e6:.4f} MHz, Q {q:.3f}, error {error:.2f} %")
 

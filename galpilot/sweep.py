@@ -122,7 +122,7 @@ def tone_deck(header, library, amplitude, frequency):
     lines = [f"* Model biquad, {amplitude * 1e3:g} mV tone at {frequency:.6g} Hz",
              f".include {header}", f".include {library}"]
     lines += source_lines([f"Vd vd 0 dc 0 sin(0 {amplitude:.12g} {frequency:.12g})"])
-    lines += [".control", "  set num_threads=1", "  set wr_singlescale",
+    lines += [".save i(vout)", ".control", "  set num_threads=1", "  set wr_singlescale",
               f"  tran {step:.12g} {RUN_CYCLES * period:.12g} {START_CYCLES * period:.12g} {step:.12g}",
               "  linearize i(vout)", "  let iload = i(vout)", "  wrdata wave.txt iload",
               ".endc", ".end"]
@@ -136,7 +136,7 @@ def spectrum_deck(header, library):
     lines += source_lines([f"Vlow vd v1 dc 0 sin(0 {amplitude:g} {LOW_HZ:g})",
                            f"Vpilot v1 v2 dc 0 sin(0 {amplitude:g} {PILOT_HZ:g})",
                            f"Vhigh v2 0 dc 0 sin(0 {amplitude:g} {HIGH_HZ:g})"])
-    lines += [".control", "  set num_threads=1", "  set wr_singlescale",
+    lines += [".save i(vout)", ".control", "  set num_threads=1", "  set wr_singlescale",
               f"  tran {SPECTRUM_STEP_S:g} {SETTLE_S + WINDOW_S:g} {SETTLE_S:g} {SPECTRUM_STEP_S:g}",
               "  linearize i(vout)", "  let iload = i(vout)", "  wrdata wave.txt iload",
               ".endc", ".end"]
@@ -295,16 +295,22 @@ def spectrum_lines(amplitudes, resolution, tones, names, reference=1):
 
 # Runs
 
-def signoff_sim(bench, corner, out):
-    """Run one bench at one corner through signoff and return its run folder."""
+def signoff_sim(bench, corner, out, at=None, name=None):
+    """Run one bench at one corner through signoff and return its run folder.
+
+    at adds a parameter setting such as "ctout=10", and name is the run
+    folder that signoff gives it, the corner's name by default.
+    """
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", out]
+    if at is not None:
+        command += ["--at", at]
     progress(f"start {shlex.join(command)}")
     fresh_folder(out)
     done = subprocess.run(command, capture_output=True, text=True, check=False)
     with open(os.path.join(out, "sim.log"), "w", encoding="utf-8") as stream:
         stream.write(f"$ {shlex.join(command)}\n{done.stdout}{done.stderr}")
-    folder = os.path.join(out, "spec", bench, corner)
+    folder = os.path.join(out, "spec", bench, name or corner)
     if done.returncode not in (0, 1) or not os.path.isdir(folder):
         raise SweepError(f"signoff sim {bench} at {corner} stopped with exit {done.returncode}")
     progress(f"done {bench} at {corner}")

@@ -6,14 +6,14 @@ import sys
 
 import numpy as np
 
-from galpilot.estimate import estimate
+from galpilot.estimate import LOAD_TAU_S, estimate
 from galpilot.noise import averaged_records, band_rms, draw, read_density
 from galpilot.records import post_main, read_figures, read_waveform, reporter
 
 WAVEFORM_FILE = "tout.txt"
 FIGURES_FILE = "testmode.txt"
 DENSITY_FILE = "tout_noise.txt"
-REQUIRED_KEYS = ("f0_ac_mhz", "period_s")
+REQUIRED_KEYS = ("f0_ac_mhz", "q_ac", "period_s", "load_tau_s")
 EDGE_FRACTION = 0.01
 
 # Tester procedure: TEST high for the record of three nominal periods, then
@@ -106,7 +106,8 @@ def bursts_of_records(time, voltage, period, frequency, density, counts,
 
 
 def burst_estimates(time, voltage, period, frequency, density, counts,
-                    bursts=BURSTS, seed=SEED, span=SPAN_RECORDS):
+                    bursts=BURSTS, seed=SEED, span=SPAN_RECORDS,
+                    load_tau=LOAD_TAU_S):
     """Return the counts, and f0 and Q of the noisy averages, a row per burst.
 
     A refused estimate is NaN.
@@ -120,7 +121,7 @@ def burst_estimates(time, voltage, period, frequency, density, counts,
         for column, average in enumerate(averages):
             try:
                 f0[burst, column], q[burst, column] = estimate(
-                    time, average, period)
+                    time, average, period, load_tau)
             except ValueError:
                 pass
     return counts, f0, q
@@ -128,8 +129,22 @@ def burst_estimates(time, voltage, period, frequency, density, counts,
 
 def errors_pct(f0_hz, f0_ac_mhz):
     """Return the f0 errors in percent, infinite for a refused estimate."""
-    errors = 100 * np.abs(f0_hz / 1e6 - f0_ac_mhz) / f0_ac_mhz
+    return relative_errors_pct(f0_hz / 1e6, f0_ac_mhz)
+
+
+def relative_errors_pct(values, reference):
+    """Return abs(values - reference) over reference in percent, NaN as inf."""
+    errors = 100 * np.abs(values - reference) / reference
     return np.where(np.isnan(errors), np.inf, errors)
+
+
+def bench_figures(folder):
+    """Return the checked figures that the bench wrote beside its records."""
+    figures = read_figures(os.path.join(folder, FIGURES_FILE), REQUIRED_KEYS)
+    for name in REQUIRED_KEYS:
+        if not figures[name] > 0:
+            raise ValueError(f"{name} must be positive, got {figures[name]}")
+    return figures
 
 
 def printed(value):
@@ -138,14 +153,13 @@ def printed(value):
 
 def run(folder):
     """Return the lines that the bench prints for one run folder."""
-    figures = read_figures(os.path.join(folder, FIGURES_FILE), REQUIRED_KEYS)
+    figures = bench_figures(folder)
     f0_ac_mhz = figures["f0_ac_mhz"]
+    q_ac = figures["q_ac"]
     period = figures["period_s"]
-    if f0_ac_mhz <= 0:
-        raise ValueError(f"f0_ac_mhz must be positive, got {f0_ac_mhz}")
-    if period <= 0:
-        raise ValueError(f"period_s must be positive, got {period}")
-    progress(f"f0_ac_mhz = {f0_ac_mhz:.6g}, period_s = {period:.6g}")
+    load_tau = figures["load_tau_s"]
+    progress(f"f0_ac_mhz = {f0_ac_mhz:.6g}, q_ac = {q_ac:.6g}, "
+             f"period_s = {period:.6g}, load_tau_s = {load_tau:.6g}")
 
     time, voltage = edge_record(folder, period)
     frequency, density = read_density(os.path.join(folder, DENSITY_FILE))
@@ -161,7 +175,7 @@ def run(folder):
     noise_uv = 1e6 * band_rms(frequency, density, frequency[0], nyquist)
 
     # Estimate the noiseless record
-    f0_clean_hz, q_clean = estimate(time, voltage, period)
+    f0_clean_hz, q_clean = estimate(time, voltage, period, load_tau)
     clean_error = errors_pct(np.array([f0_clean_hz]), f0_ac_mhz)[0]
     progress(f"noiseless estimate {f0_clean_hz / 1e6:.6g} MHz, "
              f"error {clean_error:.3g} %")
@@ -170,9 +184,10 @@ def run(folder):
     progress(f"drawing {BURSTS} bursts of {RECORDS} records, seed {SEED}")
     counts, f0, q = burst_estimates(time, voltage, period, frequency,
                                     density, (1, RECORDS), BURSTS, SEED,
-                                    SPAN_RECORDS)
+                                    SPAN_RECORDS, load_tau)
     single = errors_pct(f0[:, counts.index(1)], f0_ac_mhz)
     averaged = errors_pct(f0[:, counts.index(RECORDS)], f0_ac_mhz)
+    q_errors = relative_errors_pct(q[:, counts.index(RECORDS)], q_ac)
     kept = ~np.isnan(f0[:, counts.index(RECORDS)])
     if not np.any(kept):
         raise ValueError(f"every averaged record of {RECORDS} was refused")
@@ -187,12 +202,14 @@ def run(folder):
         f"f0_clean_err_pct = {clean_error:.6g}",
         f"f0_test_mhz = {np.median(f0[kept, counts.index(RECORDS)]) / 1e6:.6g}",
         f"q_test = {np.median(q[kept, counts.index(RECORDS)]):.6g}",
+        f"q_clean_err_pct = {relative_errors_pct(q_clean, q_ac):.6g}",
         f"records_averaged = {RECORDS}",
         f"bursts = {BURSTS}",
         f"refused = {np.count_nonzero(np.isinf(averaged))}",
         f"refused_single = {np.count_nonzero(np.isinf(single))}",
         f"f0_err_single_pct = {printed(percentile(single)):.6g}",
         f"f0_err_pct = {printed(percentile(averaged)):.6g}",
+        f"q_err_pct = {printed(percentile(q_errors)):.6g}",
     ]
 
 

@@ -10,12 +10,12 @@ import numpy as np
 
 from galpilot.estimate import estimate
 from galpilot.noise import band_rms, read_density
-from galpilot.records import read_figures, reporter
+from galpilot.records import reporter
 from galpilot.sweep import SweepError, attempt, provenance, signoff_sim, write
-from galpilot.testmode import (BURSTS, DENSITY_FILE, FIGURES_FILE, PERCENTILE,
-                               REQUIRED_KEYS, SEED, SPAN_RECORDS,
-                               TEST_CYCLE_PERIODS, burst_estimates,
-                               edge_record, errors_pct, percentile,
+from galpilot.testmode import (BURSTS, DENSITY_FILE, PERCENTILE, RECORDS,
+                               SEED, SPAN_RECORDS, TEST_CYCLE_PERIODS,
+                               bench_figures, burst_estimates, edge_record,
+                               errors_pct, percentile, relative_errors_pct,
                                uniform_step)
 
 CORNERS = ("tt", "slow", "fast")
@@ -23,55 +23,106 @@ CODES = (0, 4, 15)
 BENCH_CODE = 4
 COUNTS = (1, 2, 4, 8, 16, 32, 64)
 TARGET_PCT = 2.0
+LIMIT_PCT = 3.0
 WORKERS = 3
+
+# Loads on TOUT in pF, the bench's own at every corner and a heavier one at tt
+BENCH_LOAD_PF = 1
+HEAVY_LOAD_PF = 10
+HEAVY_CORNER = "tt"
+
+# Sample steps of the tester's digitizer, multiples of the bench's 1 ns
+BENCH_STEP_NS = 1
+STEPS_NS = (1, 5, 10)
 
 progress = reporter("testnoise")
 
 
-def run_folders(out, corner):
-    """Run the testmode bench at one corner and return its folder by code."""
-    base = signoff_sim("testmode", corner, os.path.join(out, corner))
+def folder_name(corner, code, load_pf=BENCH_LOAD_PF):
+    """Return the name that signoff sim gives the run of a code and load."""
+    name = corner if code == BENCH_CODE else f"{corner}_code_{code}"
+    if load_pf != BENCH_LOAD_PF:
+        name += f"_ctout_{float(load_pf)}"
+    return name
+
+
+def run_folders(out, corner, load_pf=BENCH_LOAD_PF):
+    """Run the testmode bench at one corner and load, and return its folder by code."""
+    at = None if load_pf == BENCH_LOAD_PF else f"ctout={load_pf}"
+    label = corner if at is None else f"{corner}-{load_pf}pF"
+    base = signoff_sim("testmode", corner, os.path.join(out, label), at=at,
+                       name=folder_name(corner, BENCH_CODE, load_pf))
     parent = os.path.dirname(base)
-    folders = {}
-    for code in CODES:
-        name = corner if code == BENCH_CODE else f"{corner}_code_{code}"
-        folders[code] = os.path.join(parent, name)
-    return folders
+    return {code: os.path.join(parent, folder_name(corner, code, load_pf))
+            for code in CODES}
 
 
-def point(folder):
-    """Return the figures of one run folder over every count."""
-    figures = read_figures(os.path.join(folder, FIGURES_FILE), REQUIRED_KEYS)
+def decimated(time, voltage, step_ns):
+    """Return every sample of a record at step_ns, a multiple of its own step."""
+    step = uniform_step(time)
+    factor = int(round(step_ns * 1e-9 / step))
+    if factor < 1 or abs(factor * step - step_ns * 1e-9) > 1e-3 * step:
+        raise ValueError(
+            f"a step of {step_ns} ns is no multiple of the record's "
+            f"{step:.4g} s")
+    return time[::factor], voltage[::factor]
+
+
+def point(folder, counts=COUNTS):
+    """Return the figures of one run folder over every count and step."""
+    figures = bench_figures(folder)
     period = figures["period_s"]
+    load_tau = figures["load_tau_s"]
     time, voltage = edge_record(folder, period)
     frequency, density = read_density(os.path.join(folder, DENSITY_FILE))
     nyquist = 0.5 / uniform_step(time)
-    clean_hz, _ = estimate(time, voltage, period)
+    clean_hz, _ = estimate(time, voltage, period, load_tau)
     counts, f0, _ = burst_estimates(time, voltage, period, frequency,
-                                    density, COUNTS)
+                                    density, counts, load_tau=load_tau)
     errors = [errors_pct(f0[:, column], figures["f0_ac_mhz"])
               for column in range(len(counts))]
+
+    # Take the tester's N records at each digitizer step, noise band-limited
+    # at the step's Nyquist frequency
+    steps = {}
+    for step_ns in STEPS_NS:
+        coarse = decimated(time, voltage, step_ns)
+        _, f0_step, q_step = burst_estimates(
+            *coarse, period, frequency, density, (RECORDS,),
+            load_tau=load_tau)
+        f0_errors = errors_pct(f0_step[:, 0], figures["f0_ac_mhz"])
+        q_errors = relative_errors_pct(q_step[:, 0], figures["q_ac"])
+        steps[step_ns] = {
+            "f0": percentile(f0_errors),
+            "q": percentile(q_errors),
+            "refused": int(np.count_nonzero(np.isinf(f0_errors))),
+        }
     return {
         "period_s": period,
         "f0_ac_mhz": figures["f0_ac_mhz"],
+        "q_ac": figures["q_ac"],
+        "load_tau_s": load_tau,
         "noise_uv": 1e6 * band_rms(frequency, density, frequency[0], nyquist),
         "band": (frequency[0], nyquist),
         "clean_pct": float(errors_pct(np.array([clean_hz]), figures["f0_ac_mhz"])[0]),
+        "counts": list(counts),
         "percentile": [percentile(error) for error in errors],
         "refused": [int(np.count_nonzero(np.isinf(error))) for error in errors],
+        "steps": steps,
     }
 
 
-def corner_points(out, corner):
-    """Return the points of one corner by code, or why each failed."""
-    folders, why = attempt(run_folders, out, corner)
+def corner_points(out, corner, load_pf=BENCH_LOAD_PF):
+    """Return the points of one corner and load by code, or why each failed."""
+    folders, why = attempt(run_folders, out, corner, load_pf)
     if folders is None:
         return {code: (None, why) for code in CODES}
+    counts = COUNTS if load_pf == BENCH_LOAD_PF else (RECORDS,)
     results = {}
     for code in CODES:
-        progress(f"{corner}, code {code}: drawing {BURSTS} bursts")
-        results[code] = attempt(point, folders[code])
-        progress(f"{corner}, code {code}: done")
+        progress(f"{corner}, {load_pf} pF, code {code}: drawing {BURSTS} bursts")
+        results[code] = attempt(point, folders[code], counts)
+        progress(f"{corner}, {load_pf} pF, code {code}: done")
     return results
 
 
@@ -87,44 +138,62 @@ def cell(value):
     return f"{value:.2f}" if np.isfinite(value) else "refused"
 
 
-def record_text(results, corners, commit, date):
-    """Return the record and the failures that it holds."""
+def load_points(results, corners, heavy):
+    """Return corner, load in pF and the points by code, the bench's load first."""
+    points = [(corner, BENCH_LOAD_PF, results[corner]) for corner in corners]
+    if heavy is not None:
+        points.append((HEAVY_CORNER, HEAVY_LOAD_PF, heavy))
+    return points
+
+
+def record_text(results, corners, commit, date, heavy=None):
+    """Return the record and the failures that it holds.
+
+    results holds the points of the bench's load by corner and code, and
+    heavy those of the heavier load at its corner by code, or None.
+    """
     failures = []
     lines = [
         "# Test-mode f0 error against the records averaged", "",
         "The figures in this record come from the testmode bench on the extracted core, with "
-        "the other blocks as schematics, at each corner and at codes 0, 4 and 15. The bench's "
-        ".noise run gives the noise density at TOUT with TEST high. Noise drawn from that "
-        f"density is added to the bench's own noiseless TOUT record, and the estimator reads "
-        f"the result. Each of {BURSTS} bursts (seed {SEED}) is one continuous noise sequence "
-        f"over {SPAN_RECORDS} TEST cycles of {TEST_CYCLE_PERIODS} nominal periods, cut at the "
-        "rising edges of TEST, and the first N records of a burst are averaged. The record was "
-        f"written by `make testnoise` (galpilot.testnoise) on commit {commit}, on {date}, and "
-        "is regenerated by it.", "",
+        "the other blocks as schematics, at each corner and at codes 0, 4 and 15, with the "
+        f"bench's TOUT load of 20 kOhm and {BENCH_LOAD_PF} pF. "
+        + (f"The bench also ran at {HEAVY_CORNER} with {HEAVY_LOAD_PF} pF on TOUT, and the "
+           "estimator was given that load's time constant. " if heavy is not None else "")
+        + "The bench's .noise run gives the noise density at TOUT with TEST high. Noise drawn "
+        "from that density is added to the bench's own noiseless TOUT record, and the estimator "
+        f"reads the result. Each of {BURSTS} bursts (seed {SEED}) is one continuous noise "
+        f"sequence over {SPAN_RECORDS} TEST cycles of {TEST_CYCLE_PERIODS} nominal periods, cut "
+        "at the rising edges of TEST, and the first N records of a burst are averaged. The "
+        f"record was written by `make testnoise` (galpilot.testnoise) on commit {commit}, on "
+        f"{date}, and is regenerated by it.", "",
         f"The error is the {PERCENTILE}th percentile over the bursts of the estimated f0 against "
-        "the f0 that the AC run of the same bench measures on the load current. A percentile "
-        "that falls on a refused record reads refused.", "",
+        "the f0 that the AC run of the same bench measures on the load current, and likewise "
+        "for Q. A percentile that falls on a refused record reads refused.", "",
         "## Noise at TOUT", "",
-        "| Corner | Code | Band | TOUT noise (uV rms) | f0, AC (MHz) | Noiseless error (%) |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Load (pF) | Code | Band | TOUT noise (uV rms) | f0, AC (MHz) | Q, AC "
+        "| Noiseless error (%) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for corner in corners:
+    points = load_points(results, corners, heavy)
+    for corner, load_pf, by_code in points:
         for code in CODES:
-            figures, why = results[corner][code]
+            figures, why = by_code[code]
             if figures is None:
-                lines.append(f"| {corner} | {code} | failed: {why} | | | |")
-                failures.append(f"{corner} code {code}: {why}")
+                lines.append(f"| {corner} | {load_pf} | {code} | failed: {why} | | | | |")
+                failures.append(f"{corner} {load_pf} pF code {code}: {why}")
                 continue
             low, high = figures["band"]
             lines.append(
-                f"| {corner} | {code} | {low / 1e3:.3g} kHz to {high / 1e6:.3g} MHz | "
+                f"| {corner} | {load_pf} | {code} | {low / 1e3:.3g} kHz to {high / 1e6:.3g} MHz | "
                 f"{figures['noise_uv']:.0f} | {figures['f0_ac_mhz']:.4f} | "
-                f"{figures['clean_pct']:.2f} |")
+                f"{figures['q_ac']:.3f} | {figures['clean_pct']:.2f} |")
 
     lines += [
         "", "## f0 error against N", "",
-        f"Each cell is the {PERCENTILE}th-percentile f0 error in percent, with the count of "
-        "refused records in parentheses where there are any.", "",
+        f"Each cell is the {PERCENTILE}th-percentile f0 error in percent at the bench's load "
+        f"and its {BENCH_STEP_NS} ns step, with the count of refused records in parentheses "
+        "where there are any.", "",
         "| Corner | Code | " + " | ".join(f"N = {count}" for count in COUNTS)
         + f" | Smallest N within {TARGET_PCT:g} % |",
         "|---|---|" + "---|" * (len(COUNTS) + 1),
@@ -163,6 +232,36 @@ def record_text(results, corners, commit, date):
         lines.append(
             f"No power of two up to {COUNTS[-1]} holds {TARGET_PCT:g} % at every point that "
             "gave a figure, or a point failed.")
+
+    lines += [
+        "", "## Load and sample step", "",
+        f"Each cell is the {PERCENTILE}th-percentile error in percent of the mean of N = "
+        f"{RECORDS} records. A coarser step takes every few samples of the bench's "
+        f"{BENCH_STEP_NS} ns record, and its noise is drawn at that step, so that it is "
+        "band-limited at the step's Nyquist frequency as a digitizer's anti-alias filter "
+        "would leave it.", "",
+        "| Corner | Load (pF) | Load time constant (ns) | Code | "
+        + " | ".join(f"f0 at {step} ns" for step in STEPS_NS) + " | "
+        + " | ".join(f"Q at {step} ns" for step in STEPS_NS) + " |",
+        "|---|---|---|---|" + "---|" * (2 * len(STEPS_NS)),
+    ]
+    for corner, load_pf, by_code in points:
+        for code in CODES:
+            figures, _ = by_code[code]
+            if figures is None:
+                continue
+            steps = figures["steps"]
+            cells = [cell(steps[step]["f0"])
+                     + (f" ({steps[step]['refused']})" if steps[step]["refused"] else "")
+                     for step in STEPS_NS]
+            cells += [cell(steps[step]["q"]) for step in STEPS_NS]
+            lines.append(f"| {corner} | {load_pf} | {figures['load_tau_s'] * 1e9:.0f} | "
+                         f"{code} | " + " | ".join(cells) + " |")
+            for step in STEPS_NS:
+                if not steps[step]["f0"] <= LIMIT_PCT:
+                    failures.append(
+                        f"{corner} {load_pf} pF code {code} at {step} ns: f0 error "
+                        f"{cell(steps[step]['f0'])} over {LIMIT_PCT:g} %")
     return "\n".join(lines) + "\n", failures
 
 
@@ -183,8 +282,12 @@ def main(arguments=None):
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             runs = {corner: pool.submit(corner_points, out, corner)
                     for corner in options.corners}
+            heavy = None
+            if HEAVY_CORNER in options.corners:
+                heavy = pool.submit(corner_points, out, HEAVY_CORNER, HEAVY_LOAD_PF)
             results = {corner: run.result() for corner, run in runs.items()}
-        text, failures = record_text(results, options.corners, commit, date)
+            heavy = heavy.result() if heavy is not None else None
+        text, failures = record_text(results, options.corners, commit, date, heavy)
         os.makedirs(options.records, exist_ok=True)
         write(os.path.join(options.records, "testmode_noise.md"), text)
     except (OSError, SweepError) as error:

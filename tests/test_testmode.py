@@ -20,19 +20,20 @@ NYQUIST_HZ = 0.5 / STEP_S
 # About the TOUT noise at code 4, tt: 97 nV/rtHz under the 8 MHz pad pole
 NOISE_V = 97e-9
 NAMES = ["noise_low_khz", "noise_high_mhz", "tout_noise_uv", "f0_clean_mhz",
-         "f0_clean_err_pct", "f0_test_mhz", "q_test", "records_averaged",
-         "bursts", "refused", "refused_single", "f0_err_single_pct",
-         "f0_err_pct"]
+         "f0_clean_err_pct", "f0_test_mhz", "q_test", "q_clean_err_pct",
+         "records_averaged", "bursts", "refused", "refused_single",
+         "f0_err_single_pct", "f0_err_pct", "q_err_pct"]
+FIGURE_KEYS = ["f0_ac_mhz", "q_ac", "period_s", "load_tau_s"]
 
 
-def ringing_lines(start=0.0):
+def ringing_lines(start=0.0, load_tau=PAD_TAU_S):
     """Return a code 4 ringing through the pad pole as ngspice wrdata writes it."""
     w0 = 2 * np.pi * TRUE_F0_HZ
     s = complex(-w0 / 2, w0 * np.sqrt(0.75))
     time = np.arange(start, 3 * PERIOD_S, STEP_S)
     after = np.clip(time, 0, None)
-    gain = 1 / (1 + s * PAD_TAU_S)
-    waves = np.exp(s * after) - np.exp(-after / PAD_TAU_S)
+    gain = 1 / (1 + s * load_tau)
+    waves = np.exp(s * after) - np.exp(-after / load_tau)
     voltage = 0.022 * np.imag(gain * waves) + 1.5e-3
     return [f" {t:.8e}\t{v:.8e} " for t, v in zip(time, voltage)]
 
@@ -56,11 +57,15 @@ def write_figures(folder, lines):
     (folder / "testmode.txt").write_text("\n".join(lines) + "\n")
 
 
-def good_run(folder, f0_ac_mhz, level=NOISE_V):
+def figure_lines(f0_ac_mhz=0.96, q_ac=1.0, load_tau=PAD_TAU_S):
+    return [f"f0_ac_mhz = {f0_ac_mhz}", f"q_ac = {q_ac}",
+            f"period_s = {PERIOD_S}", f"load_tau_s = {load_tau}"]
+
+
+def good_run(folder, f0_ac_mhz, level=NOISE_V, q_ac=1.0):
     write_tout(folder)
     write_density(folder, level)
-    write_figures(folder, [f"f0_ac_mhz = {f0_ac_mhz}",
-                           f"period_s = {PERIOD_S}"])
+    write_figures(folder, figure_lines(f0_ac_mhz, q_ac))
 
 
 def figures(text):
@@ -137,11 +142,11 @@ def refusing_single_records(monkeypatch):
     calls = []
     real = testmode.estimate
 
-    def estimate(time, voltage, period):
+    def estimate(time, voltage, period, load_tau):
         calls.append(None)
         if len(calls) % 2 == 0:
             raise ValueError("no ringing in the record")
-        return real(time, voltage, period)
+        return real(time, voltage, period, load_tau)
     monkeypatch.setattr(testmode, "estimate", estimate)
 
 
@@ -162,11 +167,11 @@ def test_testmode_fails_when_every_averaged_record_is_refused(
     real = testmode.estimate
     calls = []
 
-    def estimate(time, voltage, period):
+    def estimate(time, voltage, period, load_tau):
         calls.append(None)
         if len(calls) > 1:
             raise ValueError("no ringing in the record")
-        return real(time, voltage, period)
+        return real(time, voltage, period, load_tau)
     monkeypatch.setattr(testmode, "estimate", estimate)
     assert "every averaged record" in expect_failure(tmp_path, capsys)
 
@@ -277,24 +282,57 @@ def test_testmode_fails_without_figures_file(tmp_path, capsys):
     assert "testmode.txt" in expect_failure(tmp_path, capsys)
 
 
-def test_testmode_fails_without_f0_ac(tmp_path, capsys):
+@pytest.mark.parametrize("key", FIGURE_KEYS)
+def test_testmode_fails_without_a_figure(tmp_path, capsys, key):
     good_run(tmp_path, 0.96)
-    write_figures(tmp_path, [f"period_s = {PERIOD_S}"])
-    assert "f0_ac_mhz" in expect_failure(tmp_path, capsys)
+    write_figures(tmp_path, [line for line in figure_lines()
+                             if not line.startswith(key)])
+    assert key in expect_failure(tmp_path, capsys)
 
 
-def test_testmode_fails_without_period(tmp_path, capsys):
+@pytest.mark.parametrize("value", ["0", "-1e-6"])
+@pytest.mark.parametrize("key", FIGURE_KEYS)
+def test_testmode_fails_on_a_figure_that_is_not_positive(
+        tmp_path, capsys, key, value):
     good_run(tmp_path, 0.96)
-    write_figures(tmp_path, ["f0_ac_mhz = 0.96"])
-    assert "period_s" in expect_failure(tmp_path, capsys)
+    lines = [f"{key} = {value}" if line.startswith(key) else line
+             for line in figure_lines()]
+    write_figures(tmp_path, lines)
+    assert key in expect_failure(tmp_path, capsys)
 
 
 @pytest.mark.parametrize("line", ["f0_ac_mhz = 0.9x6", "f0_ac_mhz 0.96",
-                                  "f0_ac_mhz = nan", "= 0.96"])
+                                  "f0_ac_mhz = nan", "= 0.96",
+                                  "load_tau_s = 20n"])
 def test_testmode_fails_on_a_garbled_figure_line(tmp_path, capsys, line):
     good_run(tmp_path, 0.96)
-    write_figures(tmp_path, [line, f"period_s = {PERIOD_S}"])
+    key = line.split()[0] if line[0] != "=" else "f0_ac_mhz"
+    lines = [line if item.startswith(key) else item
+             for item in figure_lines()]
+    write_figures(tmp_path, lines)
     expect_failure(tmp_path, capsys)
+
+
+@pytest.mark.parametrize("q_ac", [0.9, 1.1])
+def test_testmode_measures_q_against_the_ac_q(tmp_path, capsys, quick, q_ac):
+    good_run(tmp_path, 0.96, q_ac=q_ac)
+    result = run_figures(tmp_path, capsys)
+    expected = 100 * abs(1.0 - q_ac) / q_ac
+    assert result["q_clean_err_pct"] == pytest.approx(expected, abs=0.2)
+    assert expected - 0.5 < result["q_err_pct"] < expected + 5
+
+
+def test_testmode_fits_the_load_that_the_bench_states(tmp_path, capsys, quick):
+    good_run(tmp_path, 0.96)
+    write_tout(tmp_path, ringing_lines(load_tau=200e-9))
+    write_figures(tmp_path, figure_lines(load_tau=200e-9))
+    stated = run_figures(tmp_path, capsys)
+    assert stated["f0_clean_err_pct"] < 0.1
+
+    # Read the same record as if the load were the bench's 1 pF
+    write_figures(tmp_path, figure_lines(load_tau=PAD_TAU_S))
+    unstated = run_figures(tmp_path, capsys)
+    assert unstated["f0_clean_err_pct"] > 10
 
 
 @pytest.mark.parametrize("position", [0, 500])
@@ -328,7 +366,7 @@ def test_testmode_fails_without_a_folder(monkeypatch, capsys):
 
 
 def test_testmode_exits_non_zero_as_a_module(tmp_path):
-    write_figures(tmp_path, ["f0_ac_mhz = 0.96", f"period_s = {PERIOD_S}"])
+    write_figures(tmp_path, figure_lines())
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run([sys.executable, "-m", "galpilot.testmode"],
                           cwd=ROOT, env=environment, capture_output=True,

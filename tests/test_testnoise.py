@@ -2,21 +2,32 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from galpilot import testnoise
-from galpilot.testnoise import CODES, COUNTS, record_text, smallest_count
+from galpilot.testnoise import (CODES, COUNTS, STEPS_NS, decimated,
+                                folder_name, record_text, smallest_count)
 
 
-def figures(percentiles, refused=None):
+def steps(f0=(0.9, 1.1, 1.3), q=(2.0, 2.2, 2.4)):
+    return {step: {"f0": f0_pct, "q": q_pct, "refused": 0}
+            for step, f0_pct, q_pct in zip(STEPS_NS, f0, q)}
+
+
+def figures(percentiles, refused=None, load_tau=20e-9, step_figures=None):
     return {
         "period_s": 1e-6,
         "f0_ac_mhz": 0.95,
+        "q_ac": 0.995,
+        "load_tau_s": load_tau,
         "noise_uv": 344.0,
         "band": (1e3, 500e6),
         "clean_pct": 0.46,
+        "counts": list(COUNTS),
         "percentile": list(percentiles),
         "refused": refused or [0] * len(COUNTS),
+        "steps": step_figures or steps(),
     }
 
 
@@ -63,8 +74,8 @@ def test_record_lists_a_failed_point_and_names_no_count():
     points = results(by_point)
     points["slow"][4] = (None, "signoff sim testmode at slow stopped with exit 2")
     text, failures = record_text(points, ["tt", "slow"], "abc1234", "2026-12-25")
-    assert failures == ["slow code 4: signoff sim testmode at slow stopped with exit 2"]
-    assert "| slow | 4 | failed: signoff sim" in text
+    assert failures == ["slow 1 pF code 4: signoff sim testmode at slow stopped with exit 2"]
+    assert "| slow | 1 | 4 | failed: signoff sim" in text
     assert "No power of two" in text
 
 
@@ -93,3 +104,67 @@ def test_record_names_its_commit_and_seed():
                           ["tt", "slow"], "abc1234", "2026-12-25")
     assert "commit abc1234, on 2026-12-25" in text
     assert f"seed {testnoise.SEED}" in text
+
+
+def heavy_points(step_figures=None):
+    return {code: (figures([1.0], [0], 200e-9, step_figures), None)
+            for code in CODES}
+
+
+def test_record_gives_the_heavy_load_beside_the_bench_load():
+    text, failures = record_text(results(lambda corner, code: figures(falling(3.0))),
+                                 ["tt", "slow"], "abc1234", "2026-12-25",
+                                 heavy_points(steps((1.4, 1.5, 1.6), (3.1, 3.2, 3.3))))
+    assert failures == []
+    assert "| tt | 1 | 20 | 4 | 0.90 | 1.10 | 1.30 | 2.00 | 2.20 | 2.40 |" in text
+    assert "| tt | 10 | 200 | 4 | 1.40 | 1.50 | 1.60 | 3.10 | 3.20 | 3.30 |" in text
+    assert "| tt | 10 | 15 | 1 kHz to 500 MHz | 344 | 0.9500 | 0.995 | 0.46 |" in text
+
+
+@pytest.mark.parametrize("f0", [(3.5, 1.0, 1.0), (1.0, 1.0, 3.5)])
+def test_record_lists_a_step_over_the_limit(f0):
+    text, failures = record_text(results(lambda corner, code: figures(falling(3.0))),
+                                 ["tt", "slow"], "abc1234", "2026-12-25",
+                                 heavy_points(steps(f0)))
+    step = STEPS_NS[f0.index(3.5)]
+    assert len(failures) == len(CODES)
+    assert f"tt 10 pF code 0 at {step} ns: f0 error 3.50 over 3 %" in failures
+
+
+def test_record_without_the_heavy_load_has_the_bench_load_alone():
+    text, _ = record_text(results(lambda corner, code: figures(falling(3.0))),
+                          ["tt", "slow"], "abc1234", "2026-12-25")
+    assert "| tt | 10 |" not in text
+    assert "| slow | 1 | 20 | 15 |" in text
+
+
+def test_record_lists_a_failed_heavy_point():
+    heavy = heavy_points()
+    heavy[15] = (None, "signoff sim testmode at tt stopped with exit 2")
+    _, failures = record_text(results(lambda corner, code: figures(falling(3.0))),
+                              ["tt", "slow"], "abc1234", "2026-12-25", heavy)
+    assert failures == ["tt 10 pF code 15: signoff sim testmode at tt stopped with exit 2"]
+
+
+@pytest.mark.parametrize("corner, code, load_pf, name", [
+    ("tt", 4, 1, "tt"), ("slow", 0, 1, "slow_code_0"),
+    ("tt", 4, 10, "tt_ctout_10.0"), ("tt", 15, 10, "tt_code_15_ctout_10.0")])
+def test_folder_names_follow_signoff_sim(corner, code, load_pf, name):
+    assert folder_name(corner, code, load_pf) == name
+
+
+@pytest.mark.parametrize("step_ns, size", [(1, 3000), (5, 600), (10, 300)])
+def test_decimation_keeps_every_few_samples_from_the_edge(step_ns, size):
+    time = 1e-9 * np.arange(3000)
+    coarse_time, coarse_voltage = decimated(time, time * 2, step_ns)
+    assert coarse_time.size == size
+    assert coarse_time[0] == 0
+    assert np.diff(coarse_time) == pytest.approx(step_ns * 1e-9)
+    assert coarse_voltage == pytest.approx(2 * coarse_time)
+
+
+@pytest.mark.parametrize("step_ns", [0.5, 2.5])
+def test_decimation_refuses_a_step_that_is_no_multiple(step_ns):
+    time = 2e-9 * np.arange(3000)
+    with pytest.raises(ValueError, match="multiple"):
+        decimated(time, time, step_ns)

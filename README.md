@@ -4,6 +4,18 @@ galpilot is a hard IP block for optical transceiver chips on IHP SG13G2. It is a
 
 The [galpilot datasheet](doc/datasheet.md) is the user guide. It gives the pins, the operating conditions, how to drive the filter, every row with its source and run, the test mode, the Verilog-A model and the known limits.
 
+## Set-up
+
+Set up and run the sign-off of the filter on a fresh machine:
+
+    python3 -m pip install -r requirements.txt && make signoff
+
+Set up and run the tests of the Python code:
+
+    python3 -m pip install -r requirements.txt && make test
+
+ngspice 45, KLayout, OpenVAF, the machine's `signoff` command and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines. `bash .ci/run` runs both commands and prints signoff/pending.
+
 ```
           CODE[3:0]  TEST                 (VDDD logic levels)
               |        |
@@ -89,18 +101,6 @@ Your driving stage must take its common mode from VCMI, since the ports sit at a
 ## Sign-off
 
 The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core, since every row simulates its extraction, and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
-
-Set up and run the sign-off of the filter on a fresh machine:
-
-    python3 -m pip install -r requirements.txt && make signoff
-
-KLayout must be on the PATH for `make gds`, and OpenVAF for `make osdi`, as they are on the project's machines.
-
-Set up and run the tests of the Python code:
-
-    python3 -m pip install -r requirements.txt && make test
-
-`bash .ci/run` does both and prints signoff/pending. ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines.
 
 ## Layout
 
