@@ -38,6 +38,19 @@ def step_response(time, f0, q, amplitude, load_tau):
     return amplitude * np.imag(gain * waves)
 
 
+def clean_record(code, load_f, step, f0_ratio=1.0, q=1.0, amplitude=0.05,
+                 periods=3.0):
+    """Return time, voltage and period of a noiseless record of a code.
+
+    The ringing is at f0_ratio times nominal, through 20 kOhm and load_f.
+    """
+    period = nominal_period(code)
+    time = step * np.arange(int(round(periods * period / step)))
+    voltage = step_response(time, f0_ratio / period, q, amplitude,
+                            LOAD_OHMS * load_f)
+    return time, voltage, period
+
+
 def load_density(rms, load_tau, highest):
     """Return frequency and density of white noise through the load pole.
 
@@ -58,11 +71,10 @@ def seeded_records(code, load_f, step, records, seeds, periods=3.0):
     scaled as kT/C, band-limited at the Nyquist frequency of step, and the
     mean of records independent records.
     """
-    period = nominal_period(code)
+    time, clean, period = clean_record(code, load_f, step,
+                                       amplitude=CODE_AMPLITUDE_V[code],
+                                       periods=periods)
     load_tau = LOAD_OHMS * load_f
-    time = step * np.arange(int(round(periods * period / step)))
-    clean = step_response(time, 1 / period, 1.0, CODE_AMPLITUDE_V[code],
-                          load_tau)
     rms = CODE_NOISE_V[code] * np.sqrt(BENCH_LOAD_F / load_f / records)
     frequency, density = load_density(rms, load_tau, 1e9)
     for seed in seeds:

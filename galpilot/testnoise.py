@@ -1,4 +1,4 @@
-"""Record of the test-mode f0 error against the records averaged"""
+"""Record of the test-mode f0 and Q errors on a tester's records"""
 
 import argparse
 import concurrent.futures
@@ -12,6 +12,7 @@ from galpilot.estimate import estimate
 from galpilot.noise import band_rms, read_density
 from galpilot.records import reporter
 from galpilot.sweep import SweepError, attempt, provenance, signoff_sim, write
+from galpilot.synthetic import LOAD_OHMS, clean_record
 from galpilot.testmode import (BURSTS, DENSITY_FILE, PERCENTILE, RECORDS,
                                SEED, SPAN_RECORDS, TEST_CYCLE_PERIODS,
                                bench_figures, burst_estimates, edge_record,
@@ -34,6 +35,10 @@ HEAVY_CORNER = "tt"
 # Sample steps of the tester's digitizer, multiples of the bench's 1 ns
 BENCH_STEP_NS = 1
 STEPS_NS = (1, 5, 10)
+
+# Loads read with load_tau stated off by these parts, on clean synthetic records
+SYNTHETIC_LOADS_PF = (1, 2.5, 5, 10)
+LOAD_ERRORS = (-0.1, 0.1)
 
 progress = reporter("testnoise")
 
@@ -112,6 +117,24 @@ def point(folder, counts=COUNTS):
     }
 
 
+def misstated_loads():
+    """Return the f0 and Q errors in percent of clean records read with a load off.
+
+    The keys are code, load in pF and the part by which load_tau is off.
+    """
+    errors = {}
+    for code in CODES:
+        for load_pf in SYNTHETIC_LOADS_PF:
+            time, voltage, period = clean_record(code, load_pf * 1e-12,
+                                                 BENCH_STEP_NS * 1e-9)
+            for part in LOAD_ERRORS:
+                load_tau = LOAD_OHMS * load_pf * 1e-12 * (1 + part)
+                f0, q = estimate(time, voltage, period, load_tau)
+                errors[code, load_pf, part] = (100 * (f0 * period - 1),
+                                               100 * (q - 1))
+    return errors
+
+
 def corner_points(out, corner, load_pf=BENCH_LOAD_PF):
     """Return the points of one corner and load by code, or why each failed."""
     folders, why = attempt(run_folders, out, corner, load_pf)
@@ -146,15 +169,16 @@ def load_points(results, corners, heavy):
     return points
 
 
-def record_text(results, corners, commit, date, heavy=None):
+def record_text(results, corners, commit, date, heavy=None, misstated=None):
     """Return the record and the failures that it holds.
 
-    results holds the points of the bench's load by corner and code, and
-    heavy those of the heavier load at its corner by code, or None.
+    results holds the points of the bench's load by corner and code, heavy
+    those of the heavier load at its corner by code, or None, and misstated
+    the errors of misstated_loads, or None.
     """
     failures = []
     lines = [
-        "# Test-mode f0 error against the records averaged", "",
+        "# Test-mode f0 and Q errors on a tester's records", "",
         "The figures in this record come from the testmode bench on the extracted core, with "
         "the other blocks as schematics, at each corner and at codes 0, 4 and 15, with the "
         f"bench's TOUT load of 20 kOhm and {BENCH_LOAD_PF} pF. "
@@ -262,6 +286,24 @@ def record_text(results, corners, commit, date, heavy=None):
                     failures.append(
                         f"{corner} {load_pf} pF code {code} at {step} ns: f0 error "
                         f"{cell(steps[step]['f0'])} over {LIMIT_PCT:g} %")
+
+    if misstated is not None:
+        under, over = (f"{abs(part) * 100:g} % {'under' if part < 0 else 'over'}"
+                       for part in LOAD_ERRORS)
+        lines += [
+            "", "## Load stated off", "",
+            "Each cell is the error in percent of a clean synthetic ringing of Q = 1 at the "
+            "nominal f0 through 20 kOhm and the load, sampled at "
+            f"{BENCH_STEP_NS} ns, read with load_tau {under} and {over} its time constant "
+            "(galpilot.synthetic, no noise and no circuit).", "",
+            f"| Code | Load (pF) | f0, {under} | f0, {over} | Q, {under} | Q, {over} |",
+            "|---|---|---|---|---|---|",
+        ]
+        for code in CODES:
+            for load_pf in SYNTHETIC_LOADS_PF:
+                low, high = (misstated[code, load_pf, part] for part in LOAD_ERRORS)
+                lines.append(f"| {code} | {load_pf:g} | {low[0]:+.2f} | {high[0]:+.2f} | "
+                             f"{low[1]:+.2f} | {high[1]:+.2f} |")
     return "\n".join(lines) + "\n", failures
 
 
@@ -287,7 +329,8 @@ def main(arguments=None):
                 heavy = pool.submit(corner_points, out, HEAVY_CORNER, HEAVY_LOAD_PF)
             results = {corner: run.result() for corner, run in runs.items()}
             heavy = heavy.result() if heavy is not None else None
-        text, failures = record_text(results, options.corners, commit, date, heavy)
+        text, failures = record_text(results, options.corners, commit, date, heavy,
+                                     misstated_loads())
         os.makedirs(options.records, exist_ok=True)
         write(os.path.join(options.records, "testmode_noise.md"), text)
     except (OSError, SweepError) as error:

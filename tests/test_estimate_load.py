@@ -4,8 +4,7 @@ import numpy as np
 import pytest
 
 from galpilot.estimate import estimate
-from galpilot.synthetic import (LOAD_OHMS, nominal_period, step_response,
-                                seeded_records)
+from galpilot.synthetic import LOAD_OHMS, clean_record, seeded_records
 
 CODES = [0, 4, 15]
 LOADS_F = [1e-12, 2.5e-12, 5e-12, 10e-12]
@@ -16,14 +15,6 @@ CLEAN_TOLERANCE = 0.005
 NOISY_P95_BOUND = 0.03
 # A load stated 10 percent off
 LOAD_ERROR = 0.1
-
-
-def clean_record(code, load_f, step, f0_ratio=1.0, q=1.0):
-    period = nominal_period(code)
-    time = step * np.arange(int(round(3 * period / step)))
-    voltage = step_response(time, f0_ratio / period, q, 0.05,
-                            LOAD_OHMS * load_f)
-    return time, voltage, period
 
 
 @pytest.mark.parametrize("step", STEPS_S)

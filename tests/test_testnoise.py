@@ -168,3 +168,21 @@ def test_decimation_refuses_a_step_that_is_no_multiple(step_ns):
     time = 2e-9 * np.arange(3000)
     with pytest.raises(ValueError, match="multiple"):
         decimated(time, time, step_ns)
+
+
+def test_misstated_loads_read_f0_low_when_stated_low_at_code_4():
+    errors = testnoise.misstated_loads()
+    assert len(errors) == len(CODES) * len(testnoise.SYNTHETIC_LOADS_PF) * 2
+    for load_pf in testnoise.SYNTHETIC_LOADS_PF:
+        low, high = (errors[4, load_pf, part] for part in testnoise.LOAD_ERRORS)
+        assert low[0] < 0 < high[0]
+
+
+def test_record_gives_the_misstated_loads_signed():
+    misstated = {(code, load_pf, part): (part * 10 * load_pf, -part * 20)
+                 for code in CODES for load_pf in testnoise.SYNTHETIC_LOADS_PF
+                 for part in testnoise.LOAD_ERRORS}
+    text, _ = record_text(results(lambda corner, code: figures(falling(3.0))),
+                          ["tt", "slow"], "abc1234", "2026-12-25", None, misstated)
+    assert "| f0, 10 % under | f0, 10 % over |" in text
+    assert "| 15 | 2.5 | -2.50 | +2.50 | +2.00 | -2.00 |" in text
