@@ -123,7 +123,7 @@ The crossings that the specification's ranges allow beyond the three corners are
 
 ## Records
 
-The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, dr, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`. The record of the test-mode f0 error against the number of averaged records runs on the extracted core instead, by `make testnoise` (see Test mode).
+The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, dr, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`. The record of the test-mode errors runs on the extracted core instead, by `make testnoise` (see Test mode).
 
 ## Contents
 
@@ -131,7 +131,7 @@ The records that are too long for CI run on the Verilog-A CCCDTA model, fitted b
 |---|---|
 | cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift |
 | benches/ | ngspice decks of the rows, the shared bench fixture and the design review deck |
-| galpilot/ | the test-mode estimator and its noise draws, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
+| galpilot/ | the test-mode estimator, its noise draws, its synthetic records and its time benchmark, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
 | layout/ | the script that draws the core, its picture script and the layout rule measurement |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
 | signoff/ | the configurations of the filter and of the drawn core, the locked limits copy and the pending list |
@@ -140,6 +140,6 @@ The records that are too long for CI run on the Verilog-A CCCDTA model, fitted b
 
 ## Test mode
 
-With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT, where the filter rings at f0. A tester toggles TEST eight times, averages the eight TOUT records aligned on the rising edge of TEST, and estimates f0 and Q from the average with `galpilot.estimate.estimate(time, voltage, period)`. The estimator skips five time constants of the TOUT load, fits a damped sinusoid with an offset to every sample of two nominal periods by least squares, and refits with the residual's noise colour whitened. The record must be sampled at least 200 times a nominal period. The datasheet gives the procedure, the noise at TOUT and the f0 error against the number of records.
+With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT, where the filter rings at f0. A tester toggles TEST eight times, averages the eight TOUT records aligned on the rising edge of TEST, and estimates f0 and Q from the average with `galpilot.estimate.estimate(time, voltage, period, load_tau)`, where load_tau is the time constant of its TOUT load (20 ns for the testbenches' 20 kOhm and 1 pF, the default). The estimator skips the 20 ns switching glitch, fits a damped sinusoid, the load's exponential at load_tau and an offset to every sample of two nominal periods by least squares, and refits with the residual's noise colour whitened. The record must hold at least 16 samples a nominal period. The datasheet gives the procedure, the load and sample rate that the tester must state, the noise at TOUT and the f0 and Q errors.
 
-The testmode bench runs .noise at TOUT with TEST high. Its post script (`python3 -m galpilot.testmode --dir RUNDIR`) draws 200 seeded bursts of noise from that density, each one continuous sequence over the TEST cycles, averages eight records of each burst onto the transient record, and prints the 95th percentile of the f0 error against the AC f0, which the test rows judge. `make testnoise` runs the bench at every corner and rewrites the record of the f0 error against 1 to 64 averaged records under doc/records. It takes about four minutes on three cores and is kept out of CI and `make signoff`. In the sign-off the .noise runs and the draws add about 1.5 CPU minutes, since the nine post scripts took 4 to 18 s each in the CI run of 99e69f6, which took 25.8 minutes in all on 8 cores.
+The testmode bench runs .noise at TOUT with TEST high. Its post script (`python3 -m galpilot.testmode --dir RUNDIR`) draws 200 seeded bursts of noise from that density, each one continuous sequence over the TEST cycles, averages eight records of each burst onto the transient record, and prints the 95th percentile of the f0 error against the AC f0, which the test rows judge, and of the Q error against the AC Q (q_err_pct, no row). The bench states its load as load_tau_s, and its parameter ctout sets the TOUT capacitance in pF. `make testnoise` runs the bench at every corner, and at tt with 10 pF on TOUT, and rewrites the record of the f0 error against 1 to 64 averaged records and of the f0 and Q errors at sample steps of 1, 5 and 10 ns under doc/records. It takes about MINUTES minutes on three cores and is kept out of CI and `make signoff`. `make benchmark` times one estimate on seeded synthetic records at codes 0, 4 and 15 and prints the minimum, median and maximum. In the sign-off the .noise runs and the draws add about 1.5 CPU minutes, since the nine post scripts took 4 to 18 s each in the CI run of 99e69f6, which took 25.8 minutes in all on 8 cores.
