@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench, and findings 27 and 28 from a review of the test mode on a tester's own load and digitizer. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -135,10 +135,20 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
    * - 25
      - The test rows were met on noiseless transients only. TOUT carries 212, 344 and 611 uV rms at codes 0, 4 and 15 at tt (186 to 708 uV over the corners) against a first ringing peak of about 11, 25 and 58 mV. On records with that noise the second-order predictor refused every single record at codes 0 and 4 at every corner ("the fitted poles are real"), refused 149 of 200 averages of 16 records at code 0 at fast, and at code 0 reached 5.76 percent at tt and 6.87 percent at fast at the 95th percentile with 64 averaged records (testmode bench at each corner, the new post script run on the first estimator).
      - blocks the test mode in production
-     - The tester averages eight records aligned on the rising edge of TEST. The estimator fits a damped sinusoid with an offset to every sample of its window, started from a scan of f0 at Q = 1, and refits with the residual's noise colour whitened. The skip is five load time constants at every code, since at code 0 a tenth of the period cut the largest part of the ringing. The testmode bench runs .noise at TOUT with TEST high and adds noise drawn from it to its transient record before it estimates.
+     - The tester averages eight records aligned on the rising edge of TEST. The estimator fits a damped sinusoid with an offset to every sample of its window, started from a scan of f0 at Q = 1, and refits with the residual's noise colour whitened. The skip is five load time constants at every code, since at code 0 a tenth of the period cut the largest part of the ringing (40 ns since finding 27). The testmode bench runs .noise at TOUT with TEST high and adds noise drawn from it to its transient record before it estimates.
      - Rows test_f0 and test_f0_edges on eight averaged noisy records: worst 1.24 percent at code 4 and 1.49 percent at codes 0 and 15 (slow), against 3.18 to 3.27 percent for a single record at code 0 (record of the test-mode f0 error, ``make testnoise`` on a914961). Estimator tests on damped sinusoids with seeded band-limited noise at one, four and 16 records, at codes 0, 4 and 15 and Q of 0.8, 1 and 1.25, and with noise coloured like the filter's.
    * - 26
      - One seeded noise draw lets a row pass or fail by chance. With eight averaged records, single draws at one point read anywhere from 0.005 to 2.40 percent (slow, code 4), and a single record reached 5.35 percent (fast, code 15), over the 3 percent limit, while its 95th percentile is 3.25 percent. Dividing the whole density by the square root of N would also average away the flicker that neighbouring records share.
      - hides a test-mode error
      - The post script draws 200 seeded bursts, each one continuous noise sequence over 64 TEST cycles cut at the rising edges of TEST, and the rows judge the 95th percentile. Every burst holds the same noise for any record count, so the bench and the record of counts agree.
      - The 95th percentile with eight records moves by at most 0.23 points between three seeds at any corner and code (1.08 to 1.58 percent, private runs of the post script on the runs of ``make testnoise`` on a914961). Post-script tests pin the nearest-rank percentile in both orders, a percentile that falls on a refusal, and an error that grows with the noise.
+   * - 27
+     - The fit assumed the testbenches' TOUT load of 20 kOhm and 1 pF, while a probe card, socket and trace add several picofarads. A clean ringing of Q = 1 through 20 kOhm and C, sampled at 1 ns, read f0 off by -0.03, -2.26, -10.63 and -23.60 percent at code 4 with 1, 2.5, 5 and 10 pF and by -5.88 percent at code 15 with 2.5 pF, and was refused at code 15 with 10 pF (the estimator of cfe84b1 on records of galpilot.synthetic, a script outside the project). The skip of 100 ns leaves the load's own exponential in the window, where it pulls the damped sinusoid.
+     - misreads good parts on a tester's load
+     - The tester states its load's time constant, ``estimate(time, voltage, period, load_tau)``, 20 ns by default, and the load's exponential at load_tau is one more linear column of the fit. Since the load's settling is fitted, the skip is 40 ns, past the switching glitch and the step's first upset of OTA2. A free column with the old skip read noisy records worse (design failure notes). A load_tau that is not a positive finite time, or is over the nominal period, is refused.
+     - Estimator tests on records through 1, 2.5, 5 and 10 pF sampled at 1, 5 and 10 ns at codes 0, 4 and 15: clean within 0.5 percent and eight averaged noisy records within 3 percent at the 95th percentile, a load stated 10 percent low or high moving f0 or Q its way, and a bad load_tau refused. HEAVYLOAD
+   * - 28
+     - The estimator refused a record sampled more coarsely than a two-hundredth of the nominal period (5 ns at code 4, 1.77 ns at code 15). A 100 MS/s digitizer was refused at codes 4 and 15, and 200 MS/s at code 15 (the estimator of cfe84b1 on the same records), although the fit needs far fewer samples.
+     - refuses good parts on a tester's digitizer
+     - The estimator asks for 16 samples a nominal period in its window, and the bins of its noise whitening are never narrower than the widest sample step. The datasheet asks for 100 MS/s or more behind an anti-alias filter whose band edge lies at 20 MHz or above.
+     - Estimator tests at 5 and 10 ns (finding 27), a record of 15 samples a period refused and one of 16 read within 0.1 percent, and a single anti-alias pole at 20 or 40 MHz ahead of 100 MS/s moving f0 by under 0.3 or 0.05 percent at code 15. STEPS

@@ -10,11 +10,14 @@ LOAD_TAU_S = 20e-9
 # the ringing and an exponential that the offset can no longer tell apart
 MAX_LOAD_TAU_PERIODS = 1.0
 
-# Skip the switching glitch, which settles in about 12 ns at TOUT in the
-# testmode bench. The load's own exponential is fitted rather than skipped,
-# so a heavier load needs no longer skip. At Q = 1 the envelope falls to
-# e^-pi, 4 percent, in a period, so the skip is the same at every code.
-EDGE_SKIP_S = 20e-9
+# Skip the start of the ringing. The switching glitch at TOUT settles in
+# about 12 ns, but at slow and code 15 the step still holds OTA2 off its rest
+# point, and the noiseless ringing reads f0 0.93 percent off from 20 ns and
+# 0.42 percent from 40 ns. The load's own exponential is fitted rather than
+# skipped, so a heavier load needs no longer skip. At Q = 1 the envelope
+# falls to e^-pi, 4 percent, in a period, so the skip is the same at every
+# code.
+EDGE_SKIP_S = 40e-9
 FIT_PERIODS = 2.0
 MIN_FIT_PERIODS = 1.5
 MIN_PEAK_TO_PEAK_V = 1e-9
@@ -90,7 +93,7 @@ def fit_window(time, voltage, period):
 
     The window's time starts at zero.
     """
-    # Skip the switching glitch
+    # Skip the start of the ringing
     start = time[0] + skip_time(period)
     available = time[-1] - start
     if available < MIN_FIT_PERIODS * period:

@@ -71,4 +71,6 @@ The series inductance of the n port was first named ln. OpenVAF compiled the mod
 The first estimator fitted a second-order linear predictor to two nominal periods resampled at 64 points a period, and the test rows were met on noiseless transients. With the filter's own output noise at TOUT added (212, 344 and 611 uV rms at codes 0, 4 and 15 at tt, testmode bench's .noise run), it refused every single record at codes 0 and 4 at all three corners because the fitted poles came out real, and at code 0 it still refused 149 of 200 averages of 16 records at fast and gave a 95th-percentile error of 5.8 percent at tt and 6.9 percent at fast with 64 (the testmode bench's runs at each corner, read by the first estimator). The predictor weighs the noise above f0 as much as the ringing. The estimator is now a least-squares fit of a damped sinusoid with an offset to every sample of its window, started from a scan of f0 at Q = 1, and the tester averages records aligned on the TEST edge.
 
 ## Load column of the estimator read noisy records worse
-The estimator first took the load's exponential, exp(-t/RC), as one more free column of its fit and kept its skip of 100 ns. Clean records through loads of up to 10 pF then read within 0.01 percent, but noisy ones read worse than before. At tt the 95th percentile with eight averaged records rose from 1.47 to 1.66 percent at code 0 and from 1.17 to 1.39 percent at code 4 (the testmode post script run on the bench's tt runs, extracted core), and on the estimator tests' seeded records a single record at code 4 and Q = 0.8 rose from 1.97 to 3.08 percent. A free exponential takes up the start of the window, where the ringing is largest. The switching glitch at TOUT settles in about 12 ns, and the load's own settling is now fitted rather than skipped, so the skip is now 20 ns. The same runs then gave 1.39 and 0.91 percent, and the single record at code 4 gave 1.57 percent.
+The estimator first took the load's exponential, exp(-t/RC), as one more free column of its fit and kept its skip of 100 ns. Clean records through loads of up to 10 pF then read within 0.01 percent, but noisy ones read worse than before. At tt the 95th percentile with eight averaged records rose from 1.47 to 1.66 percent at code 0 and from 1.17 to 1.39 percent at code 4 (the testmode post script run on the bench's tt runs, extracted core), and on the estimator tests' seeded records a single record at code 4 and Q = 0.8 rose from 1.97 to 3.08 percent. A free exponential takes up the start of the window, where the ringing is largest.
+
+Since the load's settling is fitted, the skip could be shortened. At 20 ns, just past the switching glitch, which settles in about 12 ns, the slow corner read 1.57 percent at code 15, above the 1.49 percent of the earlier sign-off, because the step still holds OTA2 off its rest point there and the noiseless ringing read f0 0.93 percent off. The skip is now 40 ns. Every corner and code then reads at or below its earlier figure, at most 1.47 percent, and the noiseless error at slow and code 15 is 0.42 percent (the post script with each skip from 20 to 80 ns, run on the runs of `make testnoise` on 4442466).
