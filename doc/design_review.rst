@@ -146,9 +146,9 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - The fit assumed the testbenches' TOUT load of 20 kOhm and 1 pF, while a probe card, socket and trace add several picofarads. A clean ringing of Q = 1 through 20 kOhm and C, sampled at 1 ns, read f0 off by -0.03, -2.26, -10.63 and -23.60 percent at code 4 with 1, 2.5, 5 and 10 pF and by -5.88 percent at code 15 with 2.5 pF, and was refused at code 15 with 10 pF (the estimator of cfe84b1 on records of galpilot.synthetic, a script outside the project). The skip of 100 ns leaves the load's own exponential in the window, where it pulls the damped sinusoid.
      - misreads good parts on a tester's load
      - The tester states its load's time constant, ``estimate(time, voltage, period, load_tau)``, 20 ns by default, and the load's exponential at load_tau is one more linear column of the fit. Since the load's settling is fitted, the skip is 40 ns, past the switching glitch and the step's first upset of OTA2. A free column with the old skip read noisy records worse (design failure notes). A load_tau that is not a positive finite time, or is over the nominal period, is refused.
-     - Estimator tests on records through 1, 2.5, 5 and 10 pF sampled at 1, 5 and 10 ns at codes 0, 4 and 15: clean within 0.5 percent and eight averaged noisy records within 3 percent at the 95th percentile, a load stated 10 percent low or high moving f0 or Q its way, and a bad load_tau refused. HEAVYLOAD
+     - Estimator tests on records through 1, 2.5, 5 and 10 pF sampled at 1, 5 and 10 ns at codes 0, 4 and 15: clean within 0.5 percent and eight averaged noisy records within 3 percent at the 95th percentile, a load stated 10 percent low or high moving f0 or Q its way, and a bad load_tau refused. ``make testnoise`` on c9dcae3, testmode bench at tt with 10 pF on TOUT and load_tau = 200 ns: eight averaged records read f0 within 1.53, 1.31 and 1.09 percent at codes 0, 4 and 15 at the 95th percentile, against 1.47, 1.00 and 0.87 percent with 1 pF.
    * - 28
      - The estimator refused a record sampled more coarsely than a two-hundredth of the nominal period (5 ns at code 4, 1.77 ns at code 15). A 100 MS/s digitizer was refused at codes 4 and 15, and 200 MS/s at code 15 (the estimator of cfe84b1 on the same records), although the fit needs far fewer samples.
      - refuses good parts on a tester's digitizer
      - The estimator asks for 16 samples a nominal period in its window, and the bins of its noise whitening are never narrower than the widest sample step. The datasheet asks for 100 MS/s or more behind an anti-alias filter whose band edge lies at 20 MHz or above.
-     - Estimator tests at 5 and 10 ns (finding 27), a record of 15 samples a period refused and one of 16 read within 0.1 percent, and a single anti-alias pole at 20 or 40 MHz ahead of 100 MS/s moving f0 by under 0.3 or 0.05 percent at code 15. STEPS
+     - Estimator tests at 5 and 10 ns (finding 27), a record of 15 samples a period refused and one of 16 read within 0.1 percent, and a single anti-alias pole at 20 or 40 MHz ahead of 100 MS/s moving f0 by under 0.3 or 0.05 percent at code 15. ``make testnoise`` on c9dcae3: eight averaged records read f0 within 1.51 percent at 5 ns and 1.49 percent at 10 ns at the 95th percentile at every corner, code and load, with the noise band-limited at the step's Nyquist frequency.

@@ -168,24 +168,27 @@ The model and the extracted core reach -40 dB THD at the same amplitude within 0
 
 With TEST high, the test block steers the output current from OUT to TOUT and switches a current step of IB13/24 into z1. The filter rings at f0 with its own Q, and TOUT carries the ringing current into its load. At code 4 and tt the ringing at TOUT is about 25 mV peak into the 20 kOhm and 1 pF load (testmode bench, extracted core, `signoff sim` in `make plots` on e43a74e). The step is kept this small because a larger one pulls OTA2 off its rest point and lowers the ringing frequency.
 
-A single record is noisy. TOUT carries the filter's own output noise, which is largest near f0, where it is the input noise passed by the bandpass, and is band-limited by the 20 ns pole of the TOUT load. With TEST high the noise from 1 kHz to 500 MHz is:
+A single record is noisy. TOUT carries the filter's own output noise, which is largest near f0, where it is the input noise passed by the bandpass, and is band-limited by the pole of the TOUT load. With TEST high the noise from 1 kHz to 500 MHz is:
 
-| Code | tt | slow | fast |
-|---|---|---|---|
-| 0 | 212 uV rms | 186 uV rms | 243 uV rms |
-| 4 | 344 uV rms | 301 uV rms | 396 uV rms |
-| 15 | 611 uV rms | 531 uV rms | 708 uV rms |
+| Code | tt, 1 pF | slow, 1 pF | fast, 1 pF | tt, 10 pF |
+|---|---|---|---|---|
+| 0 | 212 uV rms | 186 uV rms | 243 uV rms | 142 uV rms |
+| 4 | 344 uV rms | 301 uV rms | 396 uV rms | 191 uV rms |
+| 15 | 611 uV rms | 531 uV rms | 708 uV rms | 251 uV rms |
 
-*.noise at TOUT with TEST high, testmode bench, extracted core (record of the test-mode f0 error, `make testnoise` on a914961). The band ends at the Nyquist frequency of the 1 ns record. The 20 kOhm rppd load makes its own thermal noise in this deck. With TEST held low, so that TOUT sees its load alone, a private run of the same deck gave 63.9 uV rms at tt, as kT/C of the 1 pF load predicts.*
+*.noise at TOUT with TEST high, testmode bench, extracted core, with 20 kOhm and 1 or 10 pF on TOUT (record of the test-mode f0 and Q errors, `make testnoise` on c9dcae3). The band ends at the Nyquist frequency of the 1 ns record.*
+
+The 20 kOhm rppd load makes its own thermal noise in these runs. With TEST held low, so that TOUT sees its load alone, the review bench gives LOADNOISE from 1 kHz to 500 MHz at tt, slow and fast, as kT/C of the 1 pF load predicts (64.4 uV rms at 27 C).
 
 ### Procedure
 
-Average several records before you estimate. The tester:
+Average several records before you estimate, and tell the estimator which load your tester puts on TOUT. The tester:
 
-1. loads TOUT as the testbenches do, 20 kOhm to mid-supply and 1 pF, and samples it at 1 ns (at least 200 samples a nominal period, where the nominal period is 6 us / (2 + code)),
-2. toggles TEST eight times, each time high for three nominal periods and low for three, so that the ringing of the falling edge has died away before the next rising edge,
-3. records TOUT from each rising edge of TEST for three nominal periods and averages the eight records sample by sample, aligned on the edge,
-4. calls `galpilot.estimate.estimate(time, voltage, period)` on the average, with the time measured from the edge.
+1. loads TOUT with 20 kOhm to mid-supply, as the testbenches do, with whatever capacitance its pad, socket, probe card and trace give, up to 10 pF, and states the load's time constant R C (20 ns for 1 pF, 200 ns for 10 pF) within 10 percent,
+2. digitizes TOUT at 100 MS/s or faster behind an anti-alias filter whose band edge lies at 20 MHz or above, so that the record holds at least 16 samples a nominal period, where the nominal period is 6 us / (2 + code),
+3. toggles TEST eight times, each time high for three nominal periods and low for three, so that the ringing of the falling edge has died away before the next rising edge,
+4. records TOUT from each rising edge of TEST for three nominal periods and averages the eight records sample by sample, aligned on the edge,
+5. calls `galpilot.estimate.estimate(time, voltage, period, load_tau)` on the average, with the time in seconds from the edge and load_tau the time constant of step 1 in seconds.
 
 | Code | Nominal period | TEST cycle | Test time for 8 records |
 |---|---|---|---|
@@ -193,42 +196,67 @@ Average several records before you estimate. The tester:
 | 4 | 1.000 us | 6.0 us | 48 us |
 | 15 | 0.353 us | 2.12 us | 17 us |
 
-Eight is the smallest power of two for which the 95th percentile of the f0 error holds 2 percent at every corner and at codes 0, 4 and 15. A single record gives 2.7 to 3.3 percent, and 64 records give 0.6 to 0.8 percent:
+With eight records the 95th percentile of the f0 error is at most 1.47 percent at every corner and at codes 0, 4 and 15. Four records hold 2 percent everywhere except at code 0 and slow (2.01 percent). A single record gives 2.1 to 3.3 percent, and 64 records give 0.3 to 0.8 percent:
 
 | Corner | Code | 1 record | 4 records | 8 records | 16 records | 64 records |
 |---|---|---|---|---|---|---|
-| tt | 0 | 3.18 % | 1.87 % | 1.47 % | 1.24 % | 0.82 % |
-| tt | 4 | 3.24 % | 1.57 % | 1.17 % | 1.01 % | 0.63 % |
-| tt | 15 | 2.66 % | 1.75 % | 1.27 % | 0.90 % | 0.64 % |
-| slow | 0 | 3.19 % | 2.06 % | 1.49 % | 1.21 % | 0.77 % |
-| slow | 4 | 2.85 % | 1.45 % | 1.24 % | 1.04 % | 0.75 % |
-| slow | 15 | 3.06 % | 1.78 % | 1.37 % | 1.13 % | 0.84 % |
-| fast | 0 | 3.27 % | 1.82 % | 1.42 % | 1.14 % | 0.80 % |
-| fast | 4 | 2.85 % | 1.66 % | 1.19 % | 0.91 % | 0.64 % |
-| fast | 15 | 3.25 % | 1.67 % | 1.34 % | 1.03 % | 0.68 % |
+| tt | 0 | 3.25 % | 1.83 % | 1.47 % | 1.20 % | 0.79 % |
+| tt | 4 | 2.84 % | 1.37 % | 1.00 % | 0.82 % | 0.52 % |
+| tt | 15 | 2.08 % | 1.05 % | 0.87 % | 0.65 % | 0.32 % |
+| slow | 0 | 3.25 % | 2.01 % | 1.44 % | 1.17 % | 0.74 % |
+| slow | 4 | 2.71 % | 1.40 % | 1.09 % | 0.97 % | 0.70 % |
+| slow | 15 | 2.52 % | 1.48 % | 1.18 % | 0.96 % | 0.74 % |
+| fast | 0 | 3.29 % | 1.77 % | 1.36 % | 1.03 % | 0.74 % |
+| fast | 4 | 2.52 % | 1.30 % | 0.88 % | 0.65 % | 0.44 % |
+| fast | 15 | 2.52 % | 1.35 % | 0.96 % | 0.71 % | 0.41 % |
 
-*95th percentile of the f0 error against the AC-measured f0 over 200 seeded bursts, extracted core (record of the test-mode f0 error against the records averaged, `make testnoise` on a914961). Each burst is one continuous noise sequence drawn from the .noise density above, so that the flicker which neighbouring records share stays in, and it is added to the noiseless ringing that the transient gives. No record was refused.*
+*95th percentile of the f0 error against the AC-measured f0 over 200 seeded bursts, 20 kOhm and 1 pF sampled at 1 ns, extracted core (record of the test-mode f0 and Q errors, `make testnoise` on c9dcae3). Each burst is one continuous noise sequence drawn from the .noise density above, so that the flicker which neighbouring records share stays in, and it is added to the noiseless ringing that the transient gives. No record was refused.*
 
-The noiseless ringing alone reads f0 0.32 to 0.52 percent below the AC figure at every corner and code (the same record, extracted core), because the step holds OTA2 slightly off its rest point while the filter rings. That part does not average away.
+The noiseless ringing alone reads f0 0.03 to 0.49 percent off the AC figure at every corner and code (the same record, extracted core), because the step holds OTA2 slightly off its rest point while the filter rings. That part does not average away.
 
 ![Test-mode ringing](testmode_ringing.png)
 
-*TOUT after the TEST edge at code 4, tt, extracted core, with noise drawn from the bench's density (testmode bench and its first burst, `signoff sim` in `make plots` on e43a74e). The plot shows one record, the mean of eight and the noiseless ringing, with the part that the estimator skips and its fit window.*
+*TOUT after the TEST edge at code 4, tt, extracted core, with noise drawn from the bench's density (testmode bench and its first burst, `signoff sim` in `make plots` on c9dcae3). The plot shows one record, the mean of eight and the noiseless ringing, with the part that the estimator skips and its fit window.*
+
+### Load and sample rate
+
+A heavier load and a coarser digitizer leave the f0 error of eight records near its figure at the testbenches' load. The 95th percentiles in percent are:
+
+| Corner | Load | Code | f0 at 1 ns | f0 at 5 ns | f0 at 10 ns | Q at 1 ns | Q at 5 ns | Q at 10 ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 pF | 0 | 1.47 | 1.47 | 1.35 | 3.57 | 3.94 | 3.44 |
+| tt | 1 pF | 4 | 1.00 | 0.94 | 0.98 | 2.72 | 3.05 | 2.78 |
+| tt | 1 pF | 15 | 0.87 | 0.76 | 0.83 | 2.97 | 2.89 | 2.68 |
+| slow | 1 pF | 0 | 1.44 | 1.50 | 1.41 | 3.82 | 3.66 | 3.64 |
+| slow | 1 pF | 4 | 1.09 | 1.18 | 1.10 | 2.76 | 3.03 | 2.83 |
+| slow | 1 pF | 15 | 1.18 | 1.13 | 1.08 | 2.94 | 3.19 | 3.04 |
+| fast | 1 pF | 0 | 1.36 | 1.36 | 1.26 | 3.53 | 3.69 | 3.36 |
+| fast | 1 pF | 4 | 0.88 | 0.99 | 0.88 | 2.39 | 2.95 | 2.61 |
+| fast | 1 pF | 15 | 0.96 | 0.80 | 0.84 | 2.43 | 2.31 | 2.49 |
+| tt | 10 pF | 0 | 1.53 | 1.51 | 1.49 | 3.79 | 3.69 | 3.46 |
+| tt | 10 pF | 4 | 1.31 | 1.50 | 1.33 | 2.83 | 3.27 | 2.96 |
+| tt | 10 pF | 15 | 1.09 | 0.99 | 0.99 | 2.48 | 2.55 | 2.47 |
+
+*95th percentile over 200 seeded bursts of the mean of eight records against the f0 and Q of the AC run, 20 kOhm and the load on TOUT, extracted core (record of the test-mode f0 and Q errors, `make testnoise` on c9dcae3). The 10 pF runs give the estimator load_tau = 200 ns. A coarser step takes every fifth or tenth sample of the 1 ns record, and its noise is drawn at that step, so that it is band-limited at the step's Nyquist frequency as an anti-alias filter would leave it.*
+
+The estimator fits the load's settling at the time constant that you state, so state it with care. A load_tau 10 percent off moves f0 by at most 0.03 percent at 1 pF at codes 0 and 4 and 0.19 percent at code 15, and by up to 1.3 percent at 10 pF at codes 0 and 4 and 2.1 percent at code 15, where it also moves Q by up to 5.6 percent (clean synthetic records, the same record). A single anti-alias pole at 20 MHz ahead of 100 MS/s moves f0 by under 0.3 percent at code 15, and one at 40 MHz by under 0.05 percent (estimator tests). Without load_tau the estimator takes the testbenches' 1 pF, and a heavier load then reads f0 low, by more than 5 percent at code 4 with 5 pF and at code 15 with 2.5 pF (estimator tests).
+
+Q is read less closely than f0. With eight records its 95th-percentile error is 2.3 to 3.9 percent over the corners, codes, loads and steps above, and the noiseless ringing reads Q QCLEAN. No row holds Q, and a screen of Q should allow at least 5 percent.
 
 ### Estimator
 
 You can run the estimator on a folder that the testmode bench wrote with `python3 -m galpilot.testmode --dir RUNDIR`, or call `galpilot.estimate.estimate` on your own record. It:
 
-1. skips five time constants of the TOUT load (100 ns) after the edge, to leave out the switching edge and the pad pole,
-2. takes every sample of the next two nominal periods, and needs at least 1.5 nominal periods there,
-3. scans f0 from 0.5 to 2 times nominal with Q = 1 and keeps the best least-squares fit of a damped sinusoid with an offset,
-4. refines the decay and frequency by least squares over every sample, with the sinusoid's amplitudes and the offset solved at each step,
+1. skips 40 ns after the edge, past the switching glitch and the step's first upset of OTA2,
+2. takes every sample of the next two nominal periods, and needs at least 1.5 nominal periods and 16 samples a nominal period there,
+3. scans f0 from 0.5 to 2 times nominal with Q = 1 and keeps the best least-squares fit of a damped sinusoid, the load's exponential at load_tau and an offset,
+4. refines the decay and frequency by least squares over every sample, with the sinusoid's amplitudes, the exponential's amplitude and the offset solved at each step,
 5. fits a low-order autoregressive model to the residual, whitens the record and the model by it, and refits, so that noise near f0 weighs no more than its share,
 6. returns f0 and Q of the fitted pole.
 
-It refuses a record that is garbled, flat, too short, too coarse or does not ring, with a ValueError that says why. A record does not ring when the fit grows, lands outside the scan, has Q at or under 0.6, or leaves a residual larger than a quarter of the fitted ringing in RMS. One estimate takes 3 to 9 ms on one core, with medians of 7.0, 3.5 and 2.9 ms at codes 0, 4 and 15 (a private benchmark of 50 noisy single records at tt, timed outside the tests). The skip assumes the 20 ns load of the testbenches. If your tester loads TOUT more heavily, the pad pole lasts longer and the estimate moves.
+It refuses a record that is garbled, flat, too short, too coarse or does not ring, and a load_tau that is not a positive number of seconds or exceeds the nominal period, with a ValueError that says why. A record does not ring when the fit grows, lands outside the scan, has Q at or under 0.6, or leaves a residual larger than a quarter of the fitted ringing in RMS. One estimate of the mean of eight records takes 1.3 to 5.1 ms on the project's machine, with medians of 4.1, 2.8 and 2.6 ms at codes 0, 4 and 15 for a 1 ns step and 2.4, 1.7 and 1.4 ms for a 10 ns step (`make benchmark` on c9dcae3, 50 seeded synthetic records at each code and step).
 
-The rows `test_f0` (code 4) and `test_f0_edges` (codes 0 and 15) judge the 95th percentile of eight averaged records against the specification's 3 percent at every corner. The testmode bench prints it as f0_err_pct, beside the single-record percentile (f0_err_single_pct), the count of refused records and the noiseless figure. No row holds the estimate of Q. At tt the averaged records give a median Q of 0.94, 0.98 and 1.14 at codes 0, 4 and 15 (testmode bench, sign-off run, extracted core) against 0.950, 0.995 and 1.166 from the ac bench (`signoff sim` at tt on a7b66be, extracted core).
+The rows `test_f0` (code 4) and `test_f0_edges` (codes 0 and 15) judge the 95th percentile of eight averaged records against the specification's 3 percent at every corner. The testmode bench prints it as f0_err_pct, beside the single-record percentile (f0_err_single_pct), the Q error's percentile (q_err_pct), the count of refused records and the noiseless figures.
 
 ## Verilog-A model
 
