@@ -136,7 +136,7 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - The test rows were met on noiseless transients only. TOUT carries 212, 344 and 611 uV rms at codes 0, 4 and 15 at tt (186 to 708 uV over the corners) against a first ringing peak of about 11, 25 and 58 mV. On records with that noise the second-order predictor refused every single record at codes 0 and 4 at every corner ("the fitted poles are real"), refused 149 of 200 averages of 16 records at code 0 at fast, and at code 0 reached 5.76 percent at tt and 6.87 percent at fast at the 95th percentile with 64 averaged records (testmode bench at each corner, the new post script run on the first estimator).
      - blocks the test mode in production
      - The tester averages eight records aligned on the rising edge of TEST. The estimator fits a damped sinusoid with an offset to every sample of its window, started from a scan of f0 at Q = 1, and refits with the residual's noise colour whitened. The skip is five load time constants at every code, since at code 0 a tenth of the period cut the largest part of the ringing (40 ns since finding 27). The testmode bench runs .noise at TOUT with TEST high and adds noise drawn from it to its transient record before it estimates.
-     - Rows test_f0 and test_f0_edges on eight averaged noisy records: worst 1.24 percent at code 4 and 1.49 percent at codes 0 and 15 (slow), against 3.18 to 3.27 percent for a single record at code 0 (record of the test-mode f0 error, ``make testnoise`` on a914961). Estimator tests on damped sinusoids with seeded band-limited noise at one, four and 16 records, at codes 0, 4 and 15 and Q of 0.8, 1 and 1.25, and with noise coloured like the filter's.
+     - Rows test_f0 and test_f0_edges on eight averaged noisy records: worst 1.09 percent at code 4 (slow) and 1.47 percent at codes 0 and 15 (tt), against 3.25 to 3.29 percent for a single record at code 0 (record of the test-mode f0 and Q errors, ``make testnoise`` on c9dcae3). Estimator tests on damped sinusoids with seeded band-limited noise at one, four and 16 records, at codes 0, 4 and 15 and Q of 0.8, 1 and 1.25, and with noise coloured like the filter's.
    * - 26
      - One seeded noise draw lets a row pass or fail by chance. With eight averaged records, single draws at one point read anywhere from 0.005 to 2.40 percent (slow, code 4), and a single record reached 5.35 percent (fast, code 15), over the 3 percent limit, while its 95th percentile is 3.25 percent. Dividing the whole density by the square root of N would also average away the flicker that neighbouring records share.
      - hides a test-mode error

@@ -40,7 +40,7 @@ INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
 
 ## Results
 
-Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of ba09618. The circuits and the layout are those of 6d02da1, whose CI run gave the same figures for every row that both runs hold. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
+Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 8d92285. The circuits and the layout are those of 6d02da1, and the CI runs of 6d02da1 and ba09618 gave the same figures for every row that the runs share except the two test rows, which read the test-mode estimator. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -57,8 +57,8 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | Input amplitude at -40 dB THD (peak) | | 24.0 mV | 20.7 mV | 27.8 mV | extracted core |
 | Input-referred noise, 0.1 to 10 MHz (RMS) | | 171 uV | 191 uV | 157 uV | extracted core |
 | Supply current, code 4, test mode off | at most 150 uA | 148.4 uA | | | extracted core |
-| Test-mode f0 error, code 4, 8 noisy records averaged (2) | at most 3 % | 1.17 % | 1.24 % | 1.19 % | extracted core |
-| Test-mode f0 error, codes 0 and 15, 8 noisy records averaged (own row) (2) | at most 3 % | 1.47 % | 1.49 % | 1.42 % | extracted core |
+| Test-mode f0 error, code 4, 8 noisy records averaged (2) | at most 3 % | 1.00 % | 1.09 % | 0.88 % | extracted core |
+| Test-mode f0 error, codes 0 and 15, 8 noisy records averaged (own row) (2) | at most 3 % | 1.47 % | 1.44 % | 1.36 % | extracted core |
 | Pilot rejection from power-up | at least 12 dB | 18.2 dB | 14.8 dB | 18.9 dB | extracted core |
 | Bias start-up after the supply ramp (10 us and 1 ms) | at most 50 us | 0 us | 0 us | 0 us | extracted core |
 | Bias loop phase margin | at least 45 deg | 83.0 deg | 84.1 deg | 81.9 deg | extracted core |
@@ -67,9 +67,9 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | Model's own f0, code 4 (own row) (1) | 0.75 to 1.25 MHz | 0.954 MHz | 0.795 MHz | 1.164 MHz | model |
 | Stretch: dynamic range | at least 50 dB | 42.9 dB (missed) | 40.69 dB (missed) | 45.0 dB (missed) | extracted core |
 
-(1) From the model bench, which the ba09618 run holds as well.
+(1) From the model bench, which the 8d92285 run holds as well.
 
-(2) The 95th percentile over 200 seeded bursts of noise drawn from the testmode bench's own .noise density at TOUT and added to its transient record, from the testmode bench of the ba09618 run. `make testnoise` on a914961 gave the same figures. The row at codes 0 and 15 gives the worse of the two codes.
+(2) The 95th percentile over 200 seeded bursts of noise drawn from the testmode bench's own .noise density at TOUT and added to its transient record, from the testmode bench of the 8d92285 run. `make testnoise` on c9dcae3 gave the same figures. The row at codes 0 and 15 gives the worse of the two codes.
 
 The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz (the per-source noise split at slow in the design failure notes, schematic and extracted runs), where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
 
