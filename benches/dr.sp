@@ -18,8 +18,7 @@ Vtout tout toutl 0
 * noise from 0.1 to 10 MHz. The RMS-over-RMS figure is 3 dB lower.
 
 * save the measured nodes only
-* Keep inoise_spectrum with the total: the noise analysis stops with an error when
-* its spectrum plot would hold nothing.
+* A noise analysis runs only when its spectrum and total are both saved.
 .save i(vout) inoise_spectrum inoise_total
 
 .control
