@@ -82,21 +82,26 @@ def point(folder, counts=COUNTS):
     frequency, density = read_density(os.path.join(folder, DENSITY_FILE))
     nyquist = 0.5 / uniform_step(time)
     clean_hz, _ = estimate(time, voltage, period, load_tau)
-    counts, f0, _ = burst_estimates(time, voltage, period, frequency,
+    counts, f0, q = burst_estimates(time, voltage, period, frequency,
                                     density, counts, load_tau=load_tau)
     errors = [errors_pct(f0[:, column], figures["f0_ac_mhz"])
               for column in range(len(counts))]
 
     # Take the tester's N records at each digitizer step, noise band-limited
-    # at the step's Nyquist frequency
+    # at the step's Nyquist frequency. The bench's own step draws the same
+    # bursts as the counts above, so their column serves.
     steps = {}
     for step_ns in STEPS_NS:
-        coarse = decimated(time, voltage, step_ns)
-        _, f0_step, q_step = burst_estimates(
-            *coarse, period, frequency, density, (RECORDS,),
-            load_tau=load_tau)
-        f0_errors = errors_pct(f0_step[:, 0], figures["f0_ac_mhz"])
-        q_errors = relative_errors_pct(q_step[:, 0], figures["q_ac"])
+        if step_ns == BENCH_STEP_NS:
+            column = counts.index(RECORDS)
+            f0_step, q_step = f0[:, column], q[:, column]
+        else:
+            _, f0_step, q_step = burst_estimates(
+                *decimated(time, voltage, step_ns), period, frequency,
+                density, (RECORDS,), load_tau=load_tau)
+            f0_step, q_step = f0_step[:, 0], q_step[:, 0]
+        f0_errors = errors_pct(f0_step, figures["f0_ac_mhz"])
+        q_errors = relative_errors_pct(q_step, figures["q_ac"])
         steps[step_ns] = {
             "f0": percentile(f0_errors),
             "q": percentile(q_errors),

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from galpilot import testnoise
+from galpilot.synthetic import clean_record
 from galpilot.testnoise import (CODES, COUNTS, STEPS_NS, decimated,
                                 folder_name, record_text, smallest_count)
 
@@ -186,3 +187,40 @@ def test_record_gives_the_misstated_loads_signed():
                           ["tt", "slow"], "abc1234", "2026-12-25", None, misstated)
     assert "| f0, 10 % under | f0, 10 % over |" in text
     assert "| 15 | 2.5 | -2.50 | +2.50 | +2.00 | -2.00 |" in text
+
+
+def write_run(folder, f0_ac_mhz=0.96, q_ac=1.0):
+    """Write a testmode run folder of a clean code 4 ringing through 20 ns."""
+    time, voltage, period = clean_record(4, 1e-12, 1e-9, f0_ratio=0.96)
+    (folder / "tout.txt").write_text(
+        "\n".join(f"{t:.10e} {v:.10e}" for t, v in zip(time, voltage)) + "\n")
+    frequency = np.geomspace(1e3, 1e9, 121)
+    density = 97e-9 / np.sqrt(1 + (2 * np.pi * frequency * 20e-9) ** 2)
+    (folder / "tout_noise.txt").write_text(
+        "\n".join(f"{f:.10e} {d:.10e}" for f, d in zip(frequency, density)) + "\n")
+    (folder / "testmode.txt").write_text(
+        f"f0_ac_mhz = {f0_ac_mhz}\nq_ac = {q_ac}\nperiod_s = {period}\n"
+        "load_tau_s = 2e-08\n")
+
+
+def test_point_takes_the_bench_step_from_the_counts(tmp_path):
+    write_run(tmp_path)
+    figures = testnoise.point(str(tmp_path), (1, testnoise.RECORDS))
+    column = figures["counts"].index(testnoise.RECORDS)
+    assert figures["steps"][1]["f0"] == figures["percentile"][column]
+    assert figures["clean_pct"] < 0.05
+    assert figures["noise_uv"] == pytest.approx(
+        97e-3 * np.sqrt(np.pi / 2 / (2 * np.pi * 20e-9)), rel=0.02)
+
+    # Each step's noise spreads f0 and Q about the true figures
+    for step in STEPS_NS:
+        assert 0.05 < figures["steps"][step]["f0"] < 3
+        assert 0.5 < figures["steps"][step]["q"] < 10
+        assert figures["steps"][step]["refused"] == 0
+
+
+def test_point_measures_q_against_the_ac_q(tmp_path):
+    write_run(tmp_path, q_ac=1.25)
+    figures = testnoise.point(str(tmp_path), (testnoise.RECORDS,))
+    for step in STEPS_NS:
+        assert 20 - 2 < figures["steps"][step]["q"] < 20 + 8
