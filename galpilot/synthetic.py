@@ -32,6 +32,7 @@ def step_response(time, f0, q, amplitude, load_tau):
     natural = 2 * np.pi * f0
     pole = complex(-natural / (2 * q),
                    natural * np.sqrt(1 - 1 / (4 * q * q)))
+
     # Take the exact response of the pole to a sinusoid that starts at zero
     gain = 1 / (1 + pole * load_tau)
     waves = np.exp(pole * time) - np.exp(-time / load_tau)
