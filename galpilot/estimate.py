@@ -54,11 +54,6 @@ MIN_Q = 0.6
 MIN_RINGING_TO_RESIDUAL = 4.0
 
 
-def skip_time(period):
-    """Time after the edge that the fit leaves out, the same at any period."""
-    return EDGE_SKIP_S
-
-
 def positive_seconds(value, name):
     """Return value as a positive finite float, else refuse it."""
     if isinstance(value, (str, bytes, bool, np.bool_)):
@@ -94,7 +89,7 @@ def fit_window(time, voltage, period):
     The window's time starts at zero.
     """
     # Skip the start of the ringing
-    start = time[0] + skip_time(period)
+    start = time[0] + EDGE_SKIP_S
     available = time[-1] - start
     if available < MIN_FIT_PERIODS * period:
         raise ValueError(

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from galpilot import testmode
-from galpilot.estimate import FIT_PERIODS, estimate, skip_time
+from galpilot.estimate import EDGE_SKIP_S, FIT_PERIODS, estimate
 from galpilot.noise import read_density
 from galpilot.records import read_waveform, reporter
 from galpilot.sweep import SweepError, signoff_sim
@@ -203,10 +203,10 @@ def plot_testmode(output, label):
 
     # Estimate the average, as the post script does
     f0_hz, q = estimate(time, averaged, period, figures["load_tau_s"])
-    error = 100 * abs(f0_hz / 1e6 - figures["f0_ac_mhz"]) / figures["f0_ac_mhz"]
+    error = testmode.errors_pct(f0_hz, figures["f0_ac_mhz"])
     progress(f"estimate f0 {f0_hz / 1e6:.4f} MHz, Q {q:.3f}, error {error:.2f} %")
 
-    skip = skip_time(period)
+    skip = EDGE_SKIP_S
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time * 1e6, single * 1e3, linewidth=0.5, color="tab:grey",
               label="one record")

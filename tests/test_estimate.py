@@ -5,7 +5,8 @@ from functools import lru_cache
 import numpy as np
 import pytest
 
-from galpilot.estimate import FIT_PERIODS, estimate, skip_time
+from galpilot.estimate import FIT_PERIODS, estimate
+from galpilot.synthetic import nominal_period, step_response
 
 CODE_F0_HZ = [2e6 / 6, 6e6 / 6, 17e6 / 6]
 AMPLITUDE_V = 0.02
@@ -40,10 +41,7 @@ def ringing(f0, q, time, offset=0.0, pole=False):
     if not pole:
         envelope = AMPLITUDE_V * np.exp(s.real * time)
         return envelope * np.sin(s.imag * time) + offset
-    # Use the exact response of 1/(1 + s tau) to a sinusoid starting at zero
-    gain = 1 / (1 + s * PAD_TAU_S)
-    waves = np.exp(s * time) - np.exp(-time / PAD_TAU_S)
-    return AMPLITUDE_V * np.imag(gain * waves) + offset
+    return step_response(time, f0, q, AMPLITUDE_V, PAD_TAU_S) + offset
 
 
 def record(f0, q, nominal_f0, offset=0.0, pole=False, periods=4.0,
@@ -51,10 +49,6 @@ def record(f0, q, nominal_f0, offset=0.0, pole=False, periods=4.0,
     period = 1 / nominal_f0
     time = np.arange(0, periods * period, period / points_per_period)
     return time, ringing(f0, q, time, offset, pole), period
-
-
-def nominal_period(code):
-    return 6e-6 / (2 + code)
 
 
 @lru_cache(maxsize=None)
@@ -184,17 +178,25 @@ def test_estimate_ignores_a_constant_offset():
     assert shifted == pytest.approx(plain, rel=1e-6)
 
 
-def test_estimate_ignores_the_edge_before_the_skip():
-    time, voltage, period = record(1e6, 1.0, 1e6)
+@pytest.mark.parametrize("code", [0, 4, 15])
+def test_estimate_ignores_the_first_40_ns_at_every_code(code):
+    time, voltage, period = record(1 / nominal_period(code), 1.0,
+                                   1 / nominal_period(code))
     spiked = voltage.copy()
-    spiked[time < 0.9 * skip_time(period)] += 1.0
+    spiked[time < 0.9 * 40e-9] += 1.0
     assert estimate(time, spiked, period) == pytest.approx(
         estimate(time, voltage, period), rel=1e-9)
 
 
 @pytest.mark.parametrize("code", [0, 4, 15])
-def test_skip_is_40_ns_at_every_code(code):
-    assert skip_time(nominal_period(code)) == pytest.approx(40e-9)
+def test_estimate_reads_the_ringing_after_40_ns(code):
+    time, voltage, period = record(1 / nominal_period(code), 1.0,
+                                   1 / nominal_period(code))
+    # A step of a tenth of the ringing just after the skip moves f0
+    spiked = voltage.copy()
+    spiked[(time > 1.1 * 40e-9) & (time < 1.5 * 40e-9)] += 0.1 * AMPLITUDE_V
+    moved = estimate(time, spiked, period)[0] / estimate(time, voltage, period)[0]
+    assert abs(moved - 1) > 1e-3
 
 
 def test_estimate_accepts_plain_lists():
