@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from galpilot import testmode
+from galpilot.synthetic import step_response
 
 ROOT = Path(__file__).resolve().parent.parent
 TRUE_F0_HZ = 0.96e6
@@ -28,13 +29,9 @@ FIGURE_KEYS = ["f0_ac_mhz", "q_ac", "period_s", "load_tau_s"]
 
 def ringing_lines(start=0.0, load_tau=PAD_TAU_S):
     """Return a code 4 ringing through the pad pole as ngspice wrdata writes it."""
-    w0 = 2 * np.pi * TRUE_F0_HZ
-    s = complex(-w0 / 2, w0 * np.sqrt(0.75))
     time = np.arange(start, 3 * PERIOD_S, STEP_S)
     after = np.clip(time, 0, None)
-    gain = 1 / (1 + s * load_tau)
-    waves = np.exp(s * after) - np.exp(-after / load_tau)
-    voltage = 0.022 * np.imag(gain * waves) + 1.5e-3
+    voltage = step_response(after, TRUE_F0_HZ, 1.0, 0.022, load_tau) + 1.5e-3
     return [f" {t:.8e}\t{v:.8e} " for t, v in zip(time, voltage)]
 
 

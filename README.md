@@ -140,6 +140,6 @@ The records that are too long for CI run on the Verilog-A CCCDTA model, fitted b
 
 ## Test mode
 
-With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT, where the filter rings at f0. A tester toggles TEST eight times, averages the eight TOUT records aligned on the rising edge of TEST, and estimates f0 and Q from the average with `galpilot.estimate.estimate(time, voltage, period, load_tau)`, where load_tau is the time constant of its TOUT load (20 ns for the testbenches' 20 kOhm and 1 pF, the default). The estimator skips the 20 ns switching glitch, fits a damped sinusoid, the load's exponential at load_tau and an offset to every sample of two nominal periods by least squares, and refits with the residual's noise colour whitened. The record must hold at least 16 samples a nominal period. The datasheet gives the procedure, the load and sample rate that the tester must state, the noise at TOUT and the f0 and Q errors.
+With TEST high, a current of IB13/24 is switched into the first integrator and the output current is steered to TOUT, where the filter rings at f0. A tester toggles TEST eight times, averages the eight TOUT records aligned on the rising edge of TEST, and estimates f0 and Q from the average with `galpilot.estimate.estimate(time, voltage, period, load_tau)`, where load_tau is the time constant of its TOUT load (20 ns for the testbenches' 20 kOhm and 1 pF, the default). The estimator skips the first 40 ns, past the switching glitch, fits a damped sinusoid, the load's exponential at load_tau and an offset to every sample of two nominal periods by least squares, and refits with the residual's noise colour whitened. The record must hold at least 16 samples a nominal period. The datasheet gives the procedure, the load and sample rate that the tester must state, the noise at TOUT and the f0 and Q errors.
 
 The testmode bench runs .noise at TOUT with TEST high. Its post script (`python3 -m galpilot.testmode --dir RUNDIR`) draws 200 seeded bursts of noise from that density, each one continuous sequence over the TEST cycles, averages eight records of each burst onto the transient record, and prints the 95th percentile of the f0 error against the AC f0, which the test rows judge, and of the Q error against the AC Q (q_err_pct, no row). The bench states its load as load_tau_s, and its parameter ctout sets the TOUT capacitance in pF. `make testnoise` runs the bench at every corner, and at tt with 10 pF on TOUT, and rewrites the record of the f0 error against 1 to 64 averaged records and of the f0 and Q errors at sample steps of 1, 5 and 10 ns under doc/records. It takes about six minutes on three cores and is kept out of CI and `make signoff`. `make benchmark` times one estimate on seeded synthetic records at codes 0, 4 and 15 and prints the minimum, median and maximum. In the sign-off the .noise runs and the draws add about 1.5 CPU minutes, since the nine post scripts took 4 to 18 s each in the CI run of 99e69f6, which took 25.8 minutes in all on 8 cores.
