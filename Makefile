@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OPENVAF ?= openvaf
 
-.PHONY: all test gds osdi signoff crossings sweep testnoise benchmark plots datasheet clean
+.PHONY: all test gds osdi logic flow signoff crossings sweep testnoise benchmark plots datasheet clean
 
 all: test gds osdi
 
@@ -32,6 +32,14 @@ osdi: build/osdi/cccdta.osdi
 build/osdi/cccdta.osdi: models/cccdta.va
 	mkdir -p build/osdi
 	$(OPENVAF) models/cccdta.va -o $@
+
+# calibration sequencer's testbench and reset test in Icarus, the logic bench of make signoff
+logic:
+	$(PYTHON) -m galpilot.logic --out build/logic
+
+# calibration sequencer through the kit's stock OpenROAD flow, the flow bench of make signoff
+flow:
+	$(PYTHON) -m galpilot.flow
 
 # datasheet plots from tt runs of the ac and testmode benches and the model's THD record
 # They are kept out of CI, and fail while doc/records/thd_amplitude.csv is missing.

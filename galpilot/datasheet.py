@@ -24,6 +24,13 @@ TABLE_TOLERANCE = 1e-4
 MODEL_SOURCES = {
     "model_f0": "model against extracted core",
     "f0_model": "model",
+    "logic_failures": "RTL in Icarus",
+    "logic_unknowns": "RTL in Icarus",
+    "flow_violations": "routed sequencer",
+    "setup_slack_slow": "routed sequencer",
+    "setup_slack_fast": "routed sequencer",
+    "hold_slack_slow": "routed sequencer",
+    "hold_slack_fast": "routed sequencer",
 }
 CORE_SOURCES = {
     "core_f0": "extracted core alone",

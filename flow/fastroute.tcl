@@ -1,0 +1,5 @@
+# galcal global routing
+
+# Take 30 % off each layer's capacity to leave the detailed router room.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
