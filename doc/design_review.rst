@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench, and findings 27 and 28 from a review of the test mode on a tester's own load and digitizer. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench, findings 27 and 28 from a review of the test mode on a tester's own load and digitizer, and findings 29 to 32 from the review of the calibration plan, on its logic. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. Those of findings 29 to 32 are from the logic bench, ``make logic`` on a5e82b2, which simulates the RTL of galcal in Icarus against a model of the replica and the trim. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,23 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - refuses good parts on a tester's digitizer
      - The estimator asks for 16 samples a nominal period in its window, and the bins of its noise whitening are never narrower than the widest sample step. The datasheet asks for 100 MS/s or more behind an anti-alias filter whose band edge lies at 20 MHz or above.
      - Estimator tests at 5 and 10 ns (finding 27), a record of 15 samples a period refused and one of 16 read within 0.1 percent, and a single anti-alias pole at 20 or 40 MHz ahead of 100 MS/s moving f0 by under 0.3 or 0.05 percent at code 15. ``make testnoise`` on c9dcae3: eight averaged records read f0 within 1.51 percent at 5 ns and 1.49 percent at 10 ns at the 95th percentile at every corner, code and load, with the noise band-limited at the step's Nyquist frequency.
+   * - 29
+     - The sequencer set the sign bit first on a two's-complement trim, so its first trial was the most negative code, which a typical part keeps. Every result then lay below t = 0. In the review's plan, with a 7-bit trim, a typical part stopped 5.6 percent low and a slow one 21 percent low.
+     - blocks the calibration rows
+     - The successive approximation works on the offset-binary code u = t + 128 from its top bit down, so its first trial is t = 0, and trim shows t = u - 128 throughout.
+     - Logic bench: a balance half a step above each of the 256 codes from -128 to +127 ends on that code, and balances beyond both ends end on -128 and +127 (failures = 0 of 293 checks). The planted fault galcal_keep_bit, which keeps bit 4 of u when CALCMP is high, fails 139 checks (the same testbench on a patched copy).
+   * - 30
+     - LOAD and START together left the loaded code's lower bits in every trial, since the trial set one bit at a time onto whatever TRIM held.
+     - blocks the calibration rows
+     - A rising START clears TRIM to t = 0 before the first trial, and LOAD is ignored while a calibration runs.
+     - Logic bench: LOAD and START raised together for one clock and held together for eight clocks both give a trim of 0 when CALEN rises and end on the balance's code, and START and LOAD during a calibration change nothing.
+   * - 31
+     - The replica's tail is one more sink of the dac, so it follows the code. A calibration at the chip's own code would balance the gm of another tail current. At code 15 the replica's gm is 17/6 of its value at code 4, so the trim would run to its lowest code.
+     - blocks the calibration at codes other than 4
+     - galcal drives CODE to 4 while CALEN is high and passes CODE_IN through otherwise.
+     - Logic bench: with CODE_IN at 9 and then 13 during a calibration, CODE reads 4 on every clock with CALEN high and the result is the balance's code, in a model whose replica gm scales with (2 + code)/6. CODE follows CODE_IN at once after DONE.
+   * - 32
+     - A window chopped in two halves, + then -, leaves a residue of (V_os/V_in)(2 skew/T) for a fixed skew between CALINT and CALCHP, 0.7 percent for 3 ns with the replica's offset at 3 sigma.
+     - degrades the calibration at 3 sigma
+     - The window is chopped + - - + over 8, 16 and 8 clocks, so that both edges of CALCHP move by the same skew and the residue cancels.
+     - Logic bench: the control lines of one calibration match the planned 128 clocks of settling and 4, 32 and 4 clocks a bit with CALCHP high for the middle 16, clock by clock. A replica offset of plus and minus 40 percent of V_in with CALCHP 3 ns late, with the balance a tenth of a step above the code, ends on that code at six codes. A copy of galcal chopped 16 and 16 failed 7 checks (the same testbench on a copy edited outside the project).

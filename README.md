@@ -14,10 +14,16 @@ Set up and run the tests of the Python code:
 
     python3 -m pip install -r requirements.txt && make test
 
-ngspice 45, KLayout, OpenVAF, the machine's `signoff` command and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines. `bash .ci/run` runs both commands and prints signoff/pending.
+ngspice 45, KLayout, OpenVAF, Icarus Verilog, OpenROAD and Yosys with the kit's stock OpenROAD flow under $FLOW_HOME, the machine's `signoff` command and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines. `.ci/run` installs Icarus from the distribution when it is missing. `bash .ci/run` runs both commands and prints signoff/pending.
 
 ```
-          CODE[3:0]  TEST                 (VDDD logic levels)
+  CLK RST_N START LOAD TRIM_IN CODE_IN  CALCMP (calibration blocks, not built yet)
+   |    |     |    |      |       |       |
+ +-v----v-----v----v------v-------v-------v-+
+ | galcal (rtl/galcal.sv, chip's VDDD logic)+--> TRIM, CALEN, CALRST,
+ +------------+-----------------------------+   CALINT, CALCHP, DONE
+              | CODE[3:0]
+              |        TEST             (VDDD logic levels)
               |        |
           +---v--------v---+
           |  lshift x5     |
@@ -65,11 +71,18 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 | vbp line loop phase margin (own row) | at least 45 deg | 89.4 deg | 89.4 deg | 89.5 deg | extracted core |
 | Model against extracted core, f0, code 4 (1) | at most 3 % | 0.061 % | 0.047 % | 0.089 % | model against extracted core |
 | Model's own f0, code 4 (own row) (1) | 0.75 to 1.25 MHz | 0.954 MHz | 0.795 MHz | 1.164 MHz | model |
+| Sequencer testbench failures (293 checks) (3) | 0 | 0 | | | RTL in Icarus |
+| Sequencer output bits unknown after reset (3) | 0 | 0 | | | RTL in Icarus |
+| Sequencer route violations (3) | 0 | 0 | | | routed sequencer |
+| Sequencer worst setup slack, 5 % derate (3) | at least 0 ns | | 15.41 ns | 15.64 ns | routed sequencer |
+| Sequencer worst hold slack, 5 % derate (3) | at least 0 ns | | 0.481 ns | 0.086 ns | routed sequencer |
 | Stretch: dynamic range | at least 50 dB | 42.9 dB (missed) | 40.69 dB (missed) | 45.0 dB (missed) | extracted core |
 
 (1) From the model bench, which the 8d92285 run holds as well.
 
 (2) The 95th percentile over 200 seeded bursts of noise drawn from the testmode bench's own .noise density at TOUT and added to its transient record, from the testmode bench of the 8d92285 run. `make testnoise` on c9dcae3 gave the same figures. The row at codes 0 and 15 gives the worse of the two codes.
+
+(3) From `make logic` and `make flow` on a5e82b2, the same benches that the sign-off runs once with no corner. The slow and fast columns of the slack rows are the standard cells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
 The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz (the per-source noise split at slow in the design failure notes, schematic and extracted runs), where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
 
@@ -102,6 +115,12 @@ Your driving stage must take its common mode from VCMI, since the ports sit at a
 
 The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core, since every row simulates its extraction, and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
 
+## Calibration sequencer
+
+galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The transistors of the calibration (the trim of the dac and the replica with its comparator) are not built yet, so galcal now drives only galpilot's CODE pins. The datasheet gives its ports, reset state, cycle counts, LOAD and START, and its area and slack.
+
+`make logic` runs the logic bench, which compiles the self-checking testbench and the reset test with Icarus (`iverilog -g2012`) and prints failures and unknowns. `make flow` runs the flow bench, which runs the kit's stock OpenROAD flow on galcal in build/flow (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk`, two threads, about 90 s), times the routed design at the slow and fast Liberty corners one at a time with a 5 percent derate, and prints route_violations and the worst setup and hold slack at each corner. Both are command benches of signoff/galpilot.toml, so `make signoff` runs them too, and the planted fault tests/faults/galcal_keep_bit.patch must fail the logic bench there.
+
 ## Layout
 
 The core (cccdta1, cccdta2, C1 and C2) is drawn by layout/core.py, a klayout.db script that places the kit's PCells and npn13G2 cells and draws every wire. `make gds` writes build/gds/core.gds, and `make doc/core_layout.png` draws the picture below from it. Its own configuration, signoff/core.toml, runs the kit's DRC, LVS against cells/core.sp and capacitance extraction, and holds f0 and Q of the core alone (benches/core.sp) at the three corners. Every row of signoff/galpilot.toml simulates the extracted core. While you draw, `signoff extract signoff/core.toml core` gives the LVS match in seconds.
@@ -131,9 +150,12 @@ The records that are too long for CI run on the Verilog-A CCCDTA model, fitted b
 |---|---|
 | cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift |
 | benches/ | ngspice decks of the rows, the shared bench fixture and the design review deck |
-| galpilot/ | the test-mode estimator, its noise draws, its synthetic records and its time benchmark, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
+| galpilot/ | the logic and flow benches of galcal, the test-mode estimator, its noise draws, its synthetic records and its time benchmark, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
 | layout/ | the script that draws the core, its picture script and the layout rule measurement |
 | tests/ | pytest cases, and tests/faults/ with the planted faults |
+| rtl/ | the calibration sequencer galcal in synthesisable SystemVerilog |
+| tb/ | its self-checking Icarus testbench, the model of the replica and trim that it runs against, and its reset test |
+| flow/ | the configuration, constraints and Tcl of the kit's stock OpenROAD flow for galcal |
 | signoff/ | the configurations of the filter and of the drawn core, the locked limits copy and the pending list |
 | crossings/ | the configuration of the crossings, which adds corners to the sign-off configuration |
 | doc/ | the datasheet and its plots, the design review, the design failures, the crossings record, and the model records and the test-mode record (doc/records) |

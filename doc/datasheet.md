@@ -283,6 +283,75 @@ The extracted core in this bench has no test block or level shifters around it, 
 
 The records under doc/records run on the model (`make sweep`): f0 and Q at all 16 codes at the three corners, THD over amplitude and over frequency at code 4, and a 200 us output spectrum with the pilot and two out-of-band tones. At codes other than 4 the records move only the tail currents of the two models, to those that the extracted core draws at that code, and keep every other parameter as fitted at code 4. Against the ac bench on the extracted core, the model's f0 is 0.5 to 0.7 percent low at code 0 and 0.9 to 1.7 percent high at code 15, and its Q at code 15 is 0.04 high at every corner (record of f0 and Q over the code), probably because the poles of the mirrors move with the current while the model's stay where they were fitted.
 
+## Calibration sequencer
+
+galcal (rtl/galcal.sv) is the logic of the f0 calibration against the chip's reference clock. It runs a successive approximation on an 8-bit trim of the dac's reference and reads a comparator that tells it whether a replica transconductor, integrating onto a replica capacitor for 32 clock periods, has passed its balance. The replica, the trim of the dac and the level shifters of the trim and control lines are not in galpilot yet, so today galcal drives only the code. You place galcal beside galpilot, or synthesise it with your own logic, and drive CODE0 to CODE3 from its code outputs.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | reference clock, 25 MHz |
+| rst_n | in | reset, active low, asserted at any time and released in step with clk |
+| start | in | a rising edge starts a calibration (asynchronous, two flip-flops) |
+| load | in | copies trim_in into trim while no calibration runs (synchronous to clk) |
+| trim_in[7:0] | in | a stored or tester's trim code, two's complement (synchronous to clk) |
+| code_in[3:0] | in | the chip's tuning code |
+| cmp | in | CALCMP, high when the replica has passed V_ref (asynchronous, two flip-flops) |
+| trim[7:0] | out | trim code t from -128 to +127, two's complement, where t = 0 is the untrimmed filter |
+| code[3:0] | out | to CODE0 to CODE3, code_in, or 4 while calen is high |
+| calen | out | enables the replica, its bias copy and the comparator |
+| calrst | out | empties the replica capacitor |
+| calint | out | integrates V_in onto the replica capacitor |
+| calchp | out | chopper phase of the replica |
+| done | out | high once a calibration has ended |
+
+While rst_n is low, trim is 0, calen, calrst, calint, calchp and done are low, and code follows code_in. The level shifters of galpilot come up low as well, so a part that is never calibrated is the untrimmed filter of the rows above.
+
+### Calibration
+
+A rising edge on start clears trim to 0, raises calen on the third rising edge of clk, and holds code at 4, because the replica's tail follows the code. The successive approximation works on the offset-binary code u = t + 128 from its top bit down, so its first trial is t = 0, and trim shows t throughout. Every step is a whole number of clock periods:
+
+| Step | Clocks | Lines high |
+|---|---|---|
+| start synchronised and its edge found | 3 | none |
+| settling at the first trial | 128 | calen |
+| each of 8 bits: reset | 4 | calen, calrst |
+| each of 8 bits: integration | 32 | calen, calint, and calchp for the middle 16 |
+| each of 8 bits: wait | 4 | calen |
+| from the edge of start to done | 451 | 18.04 us at 25 MHz |
+
+The integration is chopped + - - + (calchp low for 8 clocks, high for 16 and low for 8), so that the replica's offset and a fixed skew between calint and calchp cancel. cmp is sampled on the second rising edge of clk after calint falls, so the comparator must settle within two clock periods (80 ns at 25 MHz). A high cmp says that gm, and so f0, is too high, and the bit under trial is cleared. Each new trial bit is set on the edge that raises calrst. After the last bit, calen falls, done rises, and code returns to code_in on the same edge. The result is the largest code at which the replica stays below its balance. When every code stays below it, the result is +127, and when every code passes it, -128.
+
+### LOAD and START
+
+load is a level. On every rising edge of clk while load is high and no calibration runs, trim takes trim_in and done falls. A load still high when a calibration ends overwrites its result on the next edge, so lower load before done rises. start is an edge. A rising edge during a calibration, or a start held high past its end, starts nothing, so a calibration always ends with done. Because the synchroniser of start resets low, a start held high through reset starts a calibration once rst_n is released. When load and start rise together, load acts at once and the calibration, three clocks later, clears trim before its first trial.
+
+### Verification and implementation
+
+The logic bench (`python3 -m galpilot.logic`, or `make logic`) runs two Icarus simulations. The self-checking testbench (tb/galcal_tb.sv) drives galcal against a model of the replica and the trim (tb/calrep_model.sv), in which M(t) = 1 + 0.0058 t, the replica integrates gm over C between events in continuous time, and cmp rises 20 ns after the integrated voltage passes the balance. It checks:
+
+- a balance half a step above every code from -128 to +127, and balances beyond both ends,
+- the control lines clock by clock through one calibration against the table above,
+- a replica offset of plus and minus 40 percent of V_in with calchp 3 ns late at six codes, with the balance a tenth of a step above the code,
+- load alone, load and start together for one clock and held for eight, start and load during a calibration, and start held past its end,
+- rst_n during a calibration, and code during and after a calibration,
+- cmp rising and falling 0.2 ns either side of its sampling edge.
+
+The reset test (tb/galcal_reset_tb.sv) lets every register start unknown with clk running and the inputs held, applies rst_n and counts the output bits that are not 0 or 1 during and after reset. On a5e82b2 the bench gave failures = 0 of 293 checks and unknowns = 0 of 17 output bits (`make logic`). The planted fault galcal_keep_bit keeps bit 4 of u when cmp is high and gave 139 failures (the testbench on a copy of a5e82b2 with the patch applied).
+
+The flow bench (`python3 -m galpilot.flow`, or `make flow`) runs the kit's stock OpenROAD flow on galcal with flow/config.mk and flow/constraint.sdc, and then times the routed design at each corner in its own OpenROAD run with that corner's Liberty, the flow's extracted parasitics, a 5 percent derate and the recovery and removal checks of rst_n. The constraints give the block 16 ns of the 40 ns period, since the logic around it takes 30 percent at the inputs and 30 percent at the outputs. The flow runs on two threads and took about 90 s on the project's machine. On a5e82b2 it gave (`make flow`):
+
+| Quantity | Value |
+|---|---|
+| die | 88 um by 88 um |
+| standard cells | 255 (3796 um2), of which 31 flip-flops and 79 buffers of timing repair |
+| route violations | 0 |
+| setup slack, slow (1.08 V, 125 C) | 15.41 ns |
+| setup slack, fast (1.32 V, -40 C) | 15.64 ns |
+| hold slack, slow | 0.481 ns |
+| hold slack, fast | 0.086 ns |
+
+The worst setup path is the combinational path from code_in to code, and the worst hold path is the bit counter at the fast corner. The GDS and LEF stay in the flow's work folder under build/ and are not delivered.
+
 ## Known limits
 
 - The dynamic range misses the stretch goal of 50 dB at every corner, with 42.9 dB at tt, 40.69 dB at slow and 45.0 dB at fast (row `dr_stretch`, sign-off run, extracted core). The row of 40 dB is met.

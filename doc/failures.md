@@ -74,3 +74,6 @@ The first estimator fitted a second-order linear predictor to two nominal period
 The estimator first took the load's exponential, exp(-t/RC), as one more free column of its fit and kept its skip of 100 ns. Clean records through loads of up to 10 pF then read within 0.01 percent, but noisy ones read worse than before. At tt the 95th percentile with eight averaged records rose from 1.47 to 1.66 percent at code 0 and from 1.17 to 1.39 percent at code 4 (the testmode post script run on the bench's tt runs, extracted core), and on the estimator tests' seeded records a single record at code 4 and Q = 0.8 rose from 1.97 to 3.08 percent. A free exponential takes up the start of the window, where the ringing is largest.
 
 Since the load's settling is fitted, the skip could be shortened. At 20 ns, just past the switching glitch, which settles in about 12 ns, the slow corner read 1.57 percent at code 15, above the 1.49 percent of the earlier sign-off, because the step still holds OTA2 off its rest point there and the noiseless ringing read f0 0.93 percent off. The skip is now 40 ns. Every corner and code then reads at or below its earlier figure, at most 1.47 percent, and the noiseless error at slow and code 15 is 0.42 percent (the post script with each skip from 20 to 80 ns, run on the runs of `make testnoise` on 4442466).
+
+## Settling count of the sequencer truncated
+The settling count of galcal was first written as 128 in a 7-bit constant. Icarus warned that the constant was truncated, which would have left no settling at all before the first trial. The constant is now 8 bits wide and the counter is loaded with 127, so that CALEN is high for 128 clocks before the first CALRST, which the logic bench checks clock by clock.
