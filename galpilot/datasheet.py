@@ -44,6 +44,14 @@ CORE_SOURCES = {
 }
 NETLISTS = {"galpilot": "schematic", "core": "layout"}
 
+# The logic and flow benches are commands that no corner bears on. signoff runs
+# them at every corner all the same and writes netlist=configured, so each of
+# their rows must give one value, which the table shows once.
+NO_CORNER_ROWS = ("logic_failures", "logic_unknowns", "flow_violations", "setup_slack_slow",
+                  "setup_slack_fast", "hold_slack_slow", "hold_slack_fast")
+NO_CORNER_NETLIST = "configured"
+NO_CORNER_KEYS = {("galpilot", name) for name in NO_CORNER_ROWS}
+
 progress = reporter("datasheet")
 
 
@@ -179,10 +187,11 @@ def load_run(config, folder, label):
     # Group values by row in file order
     groups = {}
     for name, where, value, unit, netlist in entries:
-        if netlist != NETLISTS[config]:
+        expected = NO_CORNER_NETLIST if (config, name) in NO_CORNER_KEYS else NETLISTS[config]
+        if netlist != expected:
             raise DatasheetError(
                 f"{values_path}: row {name} has netlist {netlist!r}, "
-                f"expected {NETLISTS[config]!r} for {config}")
+                f"expected {expected!r} for {config}")
         parse_where(where)
         group = groups.setdefault(name, {"unit": unit, "values": []})
         if group["unit"] != unit:
@@ -274,6 +283,12 @@ def corner_cells(row):
     if row.name is None:
         return [row.status, "", ""]
     parsed = [(parse_where(where), value) for where, value in row.values]
+    if row.name in NO_CORNER_ROWS:
+        numbers = {value for _, value in parsed}
+        if len(numbers) != 1:
+            raise DatasheetError(f"row {row.name} runs at no corner but gave "
+                                 f"{len(numbers)} different values")
+        return [f"{number(numbers.pop())} (no corner)", "", ""]
     samples = [sample for (_, sample, _), _ in parsed if sample is not None]
     if samples and len(samples) != len(parsed):
         raise DatasheetError(f"row {row.name} mixes mismatch samples with corner runs")

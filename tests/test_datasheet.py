@@ -228,3 +228,50 @@ def test_unmeasured_lines_join_and_a_later_gap_is_said(tmp_path):
     line = table_lines(text)["Verilog-A model against the extracted core (`model_f0`)"]
     assert line[2] == "1.2"
     assert line[-1] == "met, not measured in sim 2 |"
+
+
+NO_CORNER_VALUES = """row,where,value,unit,netlist
+logic_failures,tt,0.0,,configured
+logic_failures,slow,0.0,,configured
+logic_failures,fast,0.0,,configured
+hold_slack_fast,tt,0.0855,ns,configured
+hold_slack_fast,slow,0.0855,ns,configured
+hold_slack_fast,fast,0.0855,ns,configured
+"""
+
+NO_CORNER_TABLE = HEADER + """| Checks of the sequencer's testbench that failed | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst hold slack of the routed sequencer at the fast corner | at least 0 | 0.0855 | ns | tt | 0.0855 | 0.0855 | met |
+"""
+
+
+def test_no_corner_rows_show_one_value(tmp_path):
+    folder = write_run(tmp_path / "run", NO_CORNER_VALUES, NO_CORNER_TABLE)
+    status, text = generate(tmp_path, [("galpilot", folder, "run A")])
+    assert status == 0
+    lines = table_lines(text)
+    hold = lines["Worst hold slack of the routed sequencer at the fast corner (`hold_slack_fast`)"]
+    assert hold[2:7] == ["0.0855 (no corner)", "", "", "ns", "routed sequencer"]
+    failures = lines["Checks of the sequencer's testbench that failed (`logic_failures`)"]
+    assert failures[2] == "0 (no corner)" and failures[6] == "RTL in Icarus"
+
+
+def test_no_corner_row_with_different_values_fails(tmp_path, capsys):
+    for changed in ("hold_slack_fast,slow,0.0855", "hold_slack_fast,tt,0.0855"):
+        values = NO_CORNER_VALUES.replace(changed, changed.replace("0.0855", "0.0427"))
+        table = NO_CORNER_TABLE.replace("| 0.0855 | ns | tt | 0.0855 |", "| 0.0427 | ns | tt | 0.0427 |")
+        folder = write_run(tmp_path / changed.split(",")[1], values, table)
+        assert "gave 2 different values" in failure(tmp_path, capsys, [("galpilot", folder, "r")])
+
+
+def test_configured_netlist_on_a_circuit_row_fails(tmp_path, capsys):
+    values = GALPILOT_VALUES.replace("f0_code4,slow,0.794453,MHz,schematic",
+                                     "f0_code4,slow,0.794453,MHz,configured")
+    folder = write_run(tmp_path / "run", values, GALPILOT_TABLE)
+    assert "expected 'schematic'" in failure(tmp_path, capsys, [("galpilot", folder, "r")])
+
+
+def test_schematic_netlist_on_a_no_corner_row_fails(tmp_path, capsys):
+    values = NO_CORNER_VALUES.replace("logic_failures,fast,0.0,,configured",
+                                      "logic_failures,fast,0.0,,schematic")
+    folder = write_run(tmp_path / "run", values, NO_CORNER_TABLE)
+    assert "expected 'configured'" in failure(tmp_path, capsys, [("galpilot", folder, "r")])

@@ -46,7 +46,7 @@ INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
 
 ## Results
 
-Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 8d92285. The circuits and the layout are those of 6d02da1, and the CI runs of 6d02da1 and ba09618 gave the same figures for every row that the runs share except the two test rows, which read the test-mode estimator. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
+Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 8d92285. The circuits and the layout are those of 6d02da1, and the CI runs of 6d02da1 and ba09618 gave the same figures for every row that the runs share except the two test rows, which read the test-mode estimator. The CI run of e126242, which adds the calibration sequencer, gave the same figures for every row of the circuit. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Every figure below is from the whole circuit with the core drawn and extracted (
 
 (2) The 95th percentile over 200 seeded bursts of noise drawn from the testmode bench's own .noise density at TOUT and added to its transient record, from the testmode bench of the 8d92285 run. `make testnoise` on c9dcae3 gave the same figures. The row at codes 0 and 15 gives the worse of the two codes.
 
-(3) From `make logic` and `make flow` on a5e82b2, the same benches that the sign-off runs once with no corner. The slow and fast columns of the slack rows are the standard cells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+(3) From `make logic` and `make flow` on a5e82b2, the same benches that the sign-off runs as commands with no corner, and the CI run of e126242 gave the same figures. signoff still runs each of these commands at all three corners, so the flow runs three times in a sign-off. The slow and fast columns of the slack rows are the standard cells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
 
 The dynamic range is the peak amplitude of the input tone at -40 dB THD over the RMS input-referred noise, as the specification defines it. Taken RMS over RMS it is 3 dB lower. Most of the noise lies above 5 MHz (the per-source noise split at slow in the design failure notes, schematic and extracted runs), where the filter's gain has fallen and the first OTA and its output path reach the output directly. A bias start-up time of 0 us means that the unit current was already within 5 percent of its conducting value when the supply ramp ended.
 
@@ -113,7 +113,7 @@ Your driving stage must take its common mode from VCMI, since the ports sit at a
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core, since every row simulates its extraction, and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet.
+The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core, since every row simulates its extraction, and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet. The CI run of e126242 took 1804 s on 8 cores, of which the galpilot configuration took 1699 s (954 s of rows and 744 s of planted faults) and the core's 12 s. Its three runs of the flow took 115 to 119 s each, side by side with the rows.
 
 ## Calibration sequencer
 
