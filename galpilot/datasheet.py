@@ -50,7 +50,6 @@ NETLISTS = {"galpilot": "schematic", "core": "layout"}
 NO_CORNER_ROWS = ("logic_failures", "logic_unknowns", "flow_violations", "setup_slack_slow",
                   "setup_slack_fast", "hold_slack_slow", "hold_slack_fast")
 NO_CORNER_NETLIST = "configured"
-NO_CORNER_KEYS = {("galpilot", name) for name in NO_CORNER_ROWS}
 
 progress = reporter("datasheet")
 
@@ -187,7 +186,9 @@ def load_run(config, folder, label):
     # Group values by row in file order
     groups = {}
     for name, where, value, unit, netlist in entries:
-        expected = NO_CORNER_NETLIST if (config, name) in NO_CORNER_KEYS else NETLISTS[config]
+        expected = NETLISTS[config]
+        if config == "galpilot" and name in NO_CORNER_ROWS:
+            expected = NO_CORNER_NETLIST
         if netlist != expected:
             raise DatasheetError(
                 f"{values_path}: row {name} has netlist {netlist!r}, "

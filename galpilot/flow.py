@@ -12,6 +12,8 @@ import sys
 import time
 from pathlib import Path
 
+from galpilot.records import reporter
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -41,8 +43,7 @@ class FlowError(Exception):
     pass
 
 
-def progress(text):
-    print(f"flow: {text}", file=sys.stderr, flush=True)
+progress = reporter("flow")
 
 
 def route_violations(metrics_text, drc_report_text):

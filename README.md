@@ -119,7 +119,7 @@ The project needs the `signoff` command of this machine. It runs every bench of 
 
 galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The transistors of the calibration (the trim of the dac and the replica with its comparator) are not built yet, so galcal now drives only galpilot's CODE pins. The datasheet gives its ports, reset state, cycle counts, LOAD and START, and its area and slack.
 
-`make logic` runs the logic bench, which compiles the self-checking testbench and the reset test with Icarus (`iverilog -g2012`) and prints failures and unknowns. `make flow` runs the flow bench, which runs the kit's stock OpenROAD flow on galcal in build/flow (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk`, two threads, about 90 s), times the routed design at the slow and fast Liberty corners one at a time with a 5 percent derate, and prints route_violations and the worst setup and hold slack at each corner. Both are command benches of signoff/galpilot.toml, so `make signoff` runs them too, and the planted fault tests/faults/galcal_keep_bit.patch must fail the logic bench there.
+`make logic` runs the logic bench, which compiles the self-checking testbench and the reset test with Icarus (`iverilog -g2012`) and prints failures and unknowns. `make flow` runs the flow bench, which runs the kit's stock OpenROAD flow on galcal in build/flow (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk` on two threads, 96.9 s of wall time and 110.5 s of CPU time in `make flow` on a5e82b2), times the routed design at the slow and fast Liberty corners one at a time with a 5 percent derate, and prints route_violations and the worst setup and hold slack at each corner. Both are command benches of signoff/galpilot.toml, so `make signoff` runs them too, and the planted fault tests/faults/galcal_keep_bit.patch must fail the logic bench there.
 
 ## Layout
 

@@ -338,7 +338,7 @@ The logic bench (`python3 -m galpilot.logic`, or `make logic`) runs two Icarus s
 
 The reset test (tb/galcal_reset_tb.sv) lets every register start unknown with clk running and the inputs held, applies rst_n and counts the output bits that are not 0 or 1 during and after reset. On a5e82b2 the bench gave failures = 0 of 293 checks and unknowns = 0 of 17 output bits (`make logic`). The planted fault galcal_keep_bit keeps bit 4 of u when cmp is high and gave 139 failures (the testbench on a copy of a5e82b2 with the patch applied, and the fault galcal_keep_bit of the sign-off run). The sign-off run gave the same figures as `make logic`.
 
-The flow bench (`python3 -m galpilot.flow`, or `make flow`) runs the kit's stock OpenROAD flow on galcal with flow/config.mk and flow/constraint.sdc, and then times the routed design at each corner in its own OpenROAD run with that corner's Liberty, the flow's extracted parasitics, a 5 percent derate and the recovery and removal checks of rst_n. The constraints give the block 16 ns of the 40 ns period, since the logic around it takes 30 percent at the inputs and 30 percent at the outputs. The flow runs on two threads and took about 90 s on the project's machine. On a5e82b2 it gave (`make flow`):
+The flow bench (`python3 -m galpilot.flow`, or `make flow`) runs the kit's stock OpenROAD flow on galcal with flow/config.mk and flow/constraint.sdc, and then times the routed design at each corner in its own OpenROAD run with that corner's Liberty, the flow's extracted parasitics, a 5 percent derate and the recovery and removal checks of rst_n. The constraints give the block 16 ns of the 40 ns period, since the logic around it takes 30 percent at the inputs and 30 percent at the outputs. The flow runs on two threads. `make flow` on a5e82b2 took 96.9 s of wall time and 110.5 s of CPU time, and gave:
 
 | Quantity | Value |
 |---|---|
