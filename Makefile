@@ -8,9 +8,9 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OPENVAF ?= openvaf
 
-.PHONY: all test gds osdi logic flow signoff crossings sweep testnoise benchmark plots datasheet clean
+.PHONY: all test gds extracted osdi logic flow signoff crossings sweep testnoise benchmark plots datasheet clean
 
-all: test gds osdi
+all: test gds extracted osdi
 
 # pytest cases of the estimator and the post scripts
 test: osdi
@@ -21,6 +21,17 @@ gds: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py
+
+# extracted core that the rows of galpilot simulate: signoff's extraction of the core, with
+# selft=0 put back on every npn13G2 as the schematic has it. The extraction leaves the kit's
+# default of self-heating on, with which a VBIC temperature came out NaN in whole-circuit
+# runs. It is not part of gds, which the core's layout fault rebuilds and whose LVS must fail.
+extracted: build/extracted/core_selft0.spice
+
+build/extracted/core_selft0.spice: build/gds/core.gds cells/core.sp cells/cccdta1.sp cells/cccdta2.sp
+	signoff extract signoff/core.toml core
+	sed -e 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/core.spice > $@
+	test $$(grep -c ' npn13g2 nx=1 selft=0$$' $@) -eq $$(grep -ci ' npn13g2 ' $@)
 
 # picture of the drawn core for the datasheet
 doc/core_layout.png: build/gds/core.gds layout/plot.py
@@ -43,7 +54,7 @@ flow:
 
 # datasheet plots from tt runs of the ac and testmode benches and the model's THD record
 # They are kept out of CI, and fail while doc/records/thd_amplitude.csv is missing.
-plots: gds osdi
+plots: gds extracted osdi
 	$(PYTHON) -m galpilot.plots
 
 # datasheet table of rows from the values and tables of sign-off runs
@@ -52,29 +63,37 @@ DATASHEET_RUNS ?= --run galpilot build/signoff/galpilot/spec "signoff run, $(she
 datasheet:
 	$(PYTHON) -m galpilot.datasheet $(DATASHEET_RUNS) --document doc/datasheet.md
 
-# every sign-off configuration, whole
-signoff: gds osdi
-	@set -e; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		start=$$(date +%s); \
-		signoff run $$config; \
-		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+# every sign-off configuration, whole, side by side
+# The core's configuration is small, so it runs beside the rows of galpilot, which keep most
+# of the cores busy. Each configuration's output is printed whole once it ends, with its time.
+signoff: gds extracted osdi
+	@mkdir -p build/signoff-logs; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config started"; \
+		( start=$$(date +%s); signoff run $$config > build/signoff-logs/$$name.log 2>&1; rc=$$?; \
+		  echo "signoff run $$config took $$(( $$(date +%s) - start )) s, exit $$rc" >> build/signoff-logs/$$name.log; \
+		  exit $$rc ) & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # every block's shortest bench at the crossings, written to doc/crossings.md
 # It is kept out of CI and make signoff. It fails when a crossing breaks, and writes the document all the same.
-crossings:
+crossings: gds extracted osdi
 	$(PYTHON) -m galpilot.crossings --config crossings/crossings.toml --document doc/crossings.md
 
 # long records on the CCCDTA model, written to doc/records
 # It is kept out of CI and make signoff. It fails when a point fails, and writes the records all the same.
-sweep: gds osdi
+sweep: gds extracted osdi
 	$(PYTHON) -m galpilot.sweep --out build/sweep --records doc/records
 
 # test-mode f0 and Q errors against the records averaged, the load and the sample step, from
 # the testmode bench at every corner and with 10 pF on TOUT at tt
 # It is kept out of CI and make signoff. It fails when a point fails, and writes the record all the same.
-testnoise: gds osdi
+testnoise: gds extracted osdi
 	$(PYTHON) -m galpilot.testnoise --out build/testnoise --records doc/records
 
 # time of one test-mode estimate on seeded synthetic records, printed and not judged

@@ -11,8 +11,10 @@ Vlow vd v1 dc 0 sin(0 3m 0.1meg)
 Vpilot v1 v2 dc 0 sin(0 3m 1meg)
 Vhigh v2 0 dc 0 sin(0 3m 10meg)
 Vtest test 0 0
-xdut vdd vddd 0 inp inn vcmi out tout code0 code1 code2 code3 testpin galpilot
-xfix vdd vddd 0 vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin fixture code={code}
+xdut vdd vddd 0 inp inn vcmi out tout code0 code1 code2 code3 testpin
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 calen calrst calint calchp calcmp galpilot
+xfix vdd vddd 0 vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 calen calrst calint calchp calcmp fixture code={code}
 Vout out outl 0
 Vtout tout toutl 0
 

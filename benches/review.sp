@@ -9,8 +9,10 @@ Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vd vd 0 dc 0 ac 1
 Vtest test 0 0
-xdut vdd vddd 0 inp inn vcmi out tout code0 code1 code2 code3 testpin galpilot
-xfix vdd vddd 0 vd test fixp fixn vcmi outl toutl code0 code1 code2 code3 testpin fixture code={code}
+xdut vdd vddd 0 inp inn vcmi out tout code0 code1 code2 code3 testpin
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 calen calrst calint calchp calcmp galpilot
+xfix vdd vddd 0 vd test fixp fixn vcmi outl toutl code0 code1 code2 code3 testpin
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 calen calrst calint calchp calcmp fixture code={code}
 Vout out outl 0
 Vtout tout toutl 0
 

@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias vdd vss iu is1 is2 vbp vref vcc vcp vcn vcmi
+.subckt bias vdd vss iu is1 is2 vbp vref vcc vcp vcn vcmi ir enb
 * PTAT core
 * Self-heating is off on every npn: at microamperes it is negligible, and at zero
 * current during power-up it stalls the simulator.
@@ -54,6 +54,9 @@ XMic iu vcn sink vss sg13_hv_nmos w=4u l=1u
 XMs1a is1 pgate vdd vdd sg13_hv_pmos w=2u l=4u
 XMs1b is1 pgate vdd vdd sg13_hv_pmos w=2u l=4u
 XMs2 is2 pgate vdd vdd sg13_hv_pmos w=2u l=4u
+* calibration string current
+XMir ar pgate vdd vdd sg13_hv_pmos w=2u l=4u            ; untrimmed 1 uA for the replica's rppd string
+XSir ir enb ar vdd sg13_hv_pmos w=1u l=0.45u            ; off while CALEN is low
 * port base line
 XMv  vcc pgate vdd vdd sg13_hv_pmos w=2u l=4u
 XMc  vcc vcc collector vss sg13_hv_nmos w=1u l=1u      ; holds the collector near vbp

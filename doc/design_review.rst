@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench, findings 27 and 28 from a review of the test mode on a tester's own load and digitizer, and findings 29 to 32 from the review of the calibration plan, on its logic. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. Those of findings 29 to 32 are from the logic bench, ``make logic`` on a5e82b2, which simulates the RTL of galcal in Icarus against a model of the replica and the trim. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench, findings 27 and 28 from a review of the test mode on a tester's own load and digitizer, findings 29 to 32 from the review of the calibration plan, on its logic, and findings 33 to 36 from the review of the calibration's analog blocks. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. Those of findings 29 to 32 are from the logic bench, ``make logic`` on a5e82b2, which simulates the RTL of galcal in Icarus against a model of the replica and the trim. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,23 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - degrades the calibration at 3 sigma
      - The window is chopped + - - + over 8, 16 and 8 clocks, so that both edges of CALCHP move by the same skew and the residue cancels.
      - Logic bench: the control lines of one calibration match the planned 128 clocks of settling and 4, 32 and 4 clocks a bit with CALCHP high for the middle 16, clock by clock. A replica offset of plus and minus 40 percent of V_in with CALCHP 3 ns late, with the balance a tenth of a step above the code, ends on that code at six codes. A copy of galcal chopped 16 and 16 failed 7 checks (the same testbench on a copy edited outside the project).
+   * - 33
+     - A PMOS copy of the dac's reference as the replica's tail would not see the sinks of the dac: over 30 mismatch samples at tt the dac from Iu to the tails spreads with a sigma of 2.0 percent (a review deck of the extracted core).
+     - degrades the calibration over mismatch
+     - The replica's tail is one more NMOS sink on the dac's gate line vgd (cells/dac.sp, XMotr), sized with the sinks of IB13 and IB23 and to be drawn in common centroid with them, and off while CALEN is low.
+     - Not covered yet: the row of 30 mismatch samples is not built, and cal_search_f0 gives no figure (signoff/pending). Supply current with CALEN high, row idd_cal: 12.85 uA more at tt (``signoff sim signoff/galpilot.toml idd --corner tt``, extracted core).
+   * - 34
+     - A quad of single npn13G2 devices as the replica's pair leaves 2.2 percent of chopping residue at 3 sigma, since the kit draws a 10 percent area mismatch per instance.
+     - degrades the calibration at 3 sigma
+     - 16 Nx=1 instances a side in a 4 by 8 common-centroid order (cells/calrep.sp), 0.28 percent of residue at 3 sigma by the same hand calculation, and the integration chopped + - - + (finding 32).
+     - Not covered by a row yet: the mismatch row is not built (signoff/pending).
+   * - 35
+     - The trim must reach a part 25 percent low by mismatch at the slow corner, which needs M = 1.71, and a part that high, with steps fine enough for the 3 percent aim.
+     - blocks the calibration at the corners
+     - The trim sizes the diode that every sink copies, M = 15/D with D from 7.06 to 23.0 fingers in sixteenths of a finger, so M runs from 0.652 to 2.124 in steps of at most 0.86 percent. Each segment's drain, not its gate, is switched (design failure notes).
+     - Rows trim_m0, trim_low, trim_high, trim_step and trim_monotonic, met at every corner: 0.144, 0.166 and 0.122 percent; 0.6529, 0.6530 and 0.6528; 2.1244 at each; 0.830, 0.861 and 0.802 percent; no reversal, at tt, slow and fast (``signoff sim signoff/galpilot.toml trim --corner C``, schematic).
+   * - 36
+     - The kit draws each device's mismatch in the order in which the netlist expands, so a deck of the replica, bias and dac alone draws other values than the whole circuit for the same seed, and a trim found there belongs to another part.
+     - invalidates a mismatch figure of the calibration
+     - The search runs on the whole circuit (benches/cal_mismatch.sp) and alters only sources between its analyses, so the netlist and its draw stay as parsed.
+     - Row cal_search_f0 at the three corners, in signoff/pending: the search's transient stops with "timestep too small" in some trials. Where it ran through, f0 at code 4 was 0.35 percent off at tt (trim 12) 1.87 percent off at slow (trim 46, one try run again) and 0.30 percent off at fast (trim -41, nine tries run again) (design failure notes). The mismatch row is not built.

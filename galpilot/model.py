@@ -273,6 +273,10 @@ def expose(netlist_text, subckt="core", net=INNER_PORT):
 
 # Decks
 
+# The trim rails at t = 0, each bit low and its complement at vdd
+TRIM_ZERO = " ".join(["0 vdd"] * 8)
+
+
 def code_bits():
     """Return the dac's bit and complement rails, set by the parameter code."""
     lines = [f".param code={CODE}"]
@@ -289,8 +293,11 @@ def core_circuit(netlist, holds):
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
         *code_bits(),
-        "xbias vdd 0 iu is1 is2 vbp vref vcc vcp vcn vcmi bias",
-        "xdac vdd 0 iu b0 b0b b1 b1b b2 b2b b3 b3b ib13d ib23d isp isn vgd vcp dac",
+        "xbias vdd 0 iu is1 is2 vbp vref vcc vcp vcn vcmi ir vdd bias",
+        "xdac vdd 0 iu b0 b0b b1 b1b b2 b2b b3 b3b " + TRIM_ZERO + " 0 ib13d ib23d isp isn itr vgd vcp dac",
+        # The calibration is off, as in every row: string copy and replica sink off, trim t = 0.
+        "Vitr itr 0 1",
+        "Vir ir 0 0",
         "Vib13 ib13 ib13d 0",
         "Vib23 ib23 ib23d 0",
         "xcore vdd 0 inpc innc z1 iout ib13 ib23 isp isn is1 is2 vbp vref vcc vcp vcn "

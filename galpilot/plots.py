@@ -22,6 +22,9 @@ matplotlib.use("Agg")
 CORNER = "tt"
 AC_FOLDER = "build/plots/ac"
 TESTMODE_FOLDER = "build/plots/testmode"
+TRIM_FOLDER = "build/plots/trim_{corner}"
+TRIM_CORNERS = ("tt", "slow", "fast")
+TRIM_CODES = 256
 COMMIT_FILE = "build/plots/commit.txt"
 THD_RECORD = "doc/records/thd_amplitude.csv"
 THD_COLUMNS = ["corner", "amplitude_mv", "thd_db"]
@@ -231,10 +234,40 @@ def plot_testmode(output, label):
     save(figure, output)
 
 
+# Trim factor against the trim code
+
+def read_trim(path):
+    """Return the trim codes and M of a trim run's trim_m.txt, every code from -128 to 127."""
+    codes, factors = read_waveform(path)
+    if len(codes) != TRIM_CODES or not np.array_equal(codes, np.arange(-128, 128)):
+        raise PlotError(f"{path}: expected M at every code from -128 to 127")
+    if not np.all(np.isfinite(factors)) or np.any(factors <= 0):
+        raise PlotError(f"{path}: M must be positive and finite")
+    return codes, factors
+
+
+def plot_trim(output, label):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in TRIM_CORNERS:
+        folder = os.path.join(TRIM_FOLDER.format(corner=corner), "spec", "trim", corner)
+        codes, factors = read_trim(os.path.join(folder, "trim_m.txt"))
+        axes.plot(codes, factors, label=f"{corner}, M(0) = {factors[128]:.4f}")
+    for limit in (0.66, 1.72):
+        axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("Trim code t")
+    axes.set_ylabel("M, tail current over its untrimmed value")
+    axes.set_xlim(-128, 127)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper left")
+    axes.set_title(f"Trim factor of the dac's sinks, schematic\ntrim bench, {label}", fontsize=10)
+    save(figure, output)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m galpilot.plots",
-        description="Run the ac and testmode benches at tt and draw the datasheet's plots.")
+        description="Run the ac and testmode benches at tt and the trim bench at every corner, "
+                    "and draw the datasheet's plots.")
     parser.add_argument("--reuse", action="store_true",
                         help="read the runs already under build/plots instead of simulating")
     parser.add_argument("--thd-record", default=THD_RECORD,
@@ -251,12 +284,15 @@ def main(arguments=None):
                 stream.write(commit() + "\n")
             signoff_sim("ac", CORNER, AC_FOLDER)
             signoff_sim("testmode", CORNER, TESTMODE_FOLDER)
+            for corner in TRIM_CORNERS:
+                signoff_sim("trim", corner, TRIM_FOLDER.format(corner=corner))
         if not os.path.isfile(COMMIT_FILE):
             raise PlotError(f"{COMMIT_FILE} not found: run without --reuse first")
         with open(COMMIT_FILE, encoding="utf-8") as stream:
             label = f"signoff sim on {stream.read().strip()}"
         plot_response(os.path.join(options.out, "response.png"), label)
         plot_testmode(os.path.join(options.out, "testmode_ringing.png"), label)
+        plot_trim(os.path.join(options.out, "trim.png"), label)
         plot_thd(options.thd_record, options.thd_checks,
                  os.path.join(options.out, "thd_amplitude.png"))
     except (OSError, ValueError, PlotError, SweepError) as error:

@@ -1,7 +1,9 @@
-"""Tests of the THD record reader of the plots"""
+"""Tests of the THD and trim record readers of the plots"""
 
+import numpy as np
 import pytest
 
+from galpilot import plots
 from galpilot.plots import PlotError, read_thd_checks, read_thd_record
 
 HEADER = "corner,amplitude_mv,thd_db\n"
@@ -69,3 +71,36 @@ def test_garbled_checks_fail(tmp_path, text, message):
 def test_missing_checks_fail(tmp_path):
     with pytest.raises(PlotError, match="not found"):
         read_thd_checks(str(tmp_path / "checks.csv"))
+
+
+# Trim factor record
+
+def write_trim(path, codes, factors):
+    path.write_text("".join(f" {code:.6e} {factor:.6e}\n" for code, factor in zip(codes, factors)))
+    return str(path)
+
+
+def test_trim_record_is_read_at_every_code(tmp_path):
+    codes = np.arange(-128, 128)
+    factors = 15 / (15 - codes / 16)
+    read_codes, read_factors = plots.read_trim(write_trim(tmp_path / "trim_m.txt", codes, factors))
+    assert read_codes[128] == 0 and read_factors[128] == pytest.approx(1.0)
+    assert read_factors[255] == pytest.approx(15 / (15 - 127 / 16), rel=1e-6)
+
+
+@pytest.mark.parametrize("codes", [np.arange(-128, 127), np.arange(-127, 129), np.arange(127, -129, -1)])
+def test_trim_record_with_missing_or_unordered_codes_fails(tmp_path, codes):
+    with pytest.raises(plots.PlotError, match="every code"):
+        plots.read_trim(write_trim(tmp_path / "trim_m.txt", codes, np.ones(len(codes))))
+
+
+def test_trim_record_with_a_negative_factor_fails(tmp_path):
+    factors = np.ones(256)
+    factors[7] = -1
+    with pytest.raises(plots.PlotError, match="positive"):
+        plots.read_trim(write_trim(tmp_path / "trim_m.txt", np.arange(-128, 128), factors))
+
+
+def test_missing_trim_record_fails(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        plots.read_trim(str(tmp_path / "trim_m.txt"))

@@ -17,23 +17,32 @@ Set up and run the tests of the Python code:
 ngspice 45, KLayout, OpenVAF, Icarus Verilog, OpenROAD and Yosys with the kit's stock OpenROAD flow under $FLOW_HOME, the machine's `signoff` command and the IHP SG13G2 kit under $PDK_ROOT must be installed, as they are on the project's machines. `.ci/run` installs Icarus from the distribution when it is missing. `bash .ci/run` runs both commands and prints signoff/pending.
 
 ```
-  CLK RST_N START LOAD TRIM_IN CODE_IN  CALCMP (calibration blocks, not built yet)
-   |    |     |    |      |       |       |
- +-v----v-----v----v------v-------v-------v-+
- | galcal (rtl/galcal.sv, chip's VDDD logic)+--> TRIM, CALEN, CALRST,
- +------------+-----------------------------+   CALINT, CALCHP, DONE
-              | CODE[3:0]
-              |        TEST             (VDDD logic levels)
-              |        |
-          +---v--------v---+
-          |  lshift x5     |
-          +---+--------+---+
-              |        |
- +------+  Iu +--v--+  |   IB13, IB23, port sinks
- | bias +---->| dac +--|------------------------+
- +--+---+     +-----+  |                        |
-    | port bias, cascode lines, VCMI            |
-    |              +----------------------------v----------+
+  CLK RST_N START LOAD TRIM_IN CODE_IN
+   |    |     |    |      |       |
+ +-v----v-----v----v------v-------v--------+
+ | galcal (rtl/galcal.sv, chip's VDDD logic)|<------------------------- CALCMP
+ +---+---------+---------------------------+                              ^
+     | CODE    | TRIM[7:0], CALEN, CALRST, CALINT, CALCHP                  |
+     |   TEST  |                                       (VDDD levels)      |
+ +---v----v----v-------------------------------------+                    |
+ |                    lshift x17                      |                    |
+ +---+----+----+--------------------+----------------+                    |
+     |    |    | trim               | CALEN, CALRST, CALINT, CALCHP        |
+     |    |    |                    v                                      |
+     |    |    |       +-------------------------------------------+       |
+     |    |    |       | calrep: replica pair on the dac's sink,   |-------+
+     |    |    |       | C_R, rppd string, comparator, level shift |
+     |    |    |       +------^-----------------^------------------+
+     |    |    |              | itr             | ir (untrimmed Iu)
+     |    |    v              |                 |
+ +------+  Iu +v----+         |                 |
+ | bias +---->| dac +---------+                 |
+ +--+-+-+     +--+--+                           |
+    | +-----------------------------------------+
+    |            +---------+ IB13, IB23, port sinks
+    | port bias, cascode   |
+    | lines, VCMI          |
+    |              +-------v-------------------------------+
 INP-+--- 1k ext -->| p1,n1 cccdta1 --feed pair--> p2,n2     |
 INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
                    | output copy ---------------------+      |
@@ -108,16 +117,18 @@ The drawn core has its own configuration, signoff/core.toml, which runs the kit'
 | OUT | mid-supply | bandpass output current into an external load at mid-supply, with TEST low |
 | TOUT | mid-supply | the same current, with TEST high |
 | CODE0 to CODE3, TEST | VDDD CMOS | tuning code and test mode |
+| TRIM0 to TRIM7, CALEN, CALRST, CALINT, CALCHP | VDDD CMOS | trim code and the calibration's control lines, from galcal; all low in normal operation |
+| CALCMP | VDDD CMOS out | the calibration replica's decision, to galcal |
 
 Your driving stage must take its common mode from VCMI, since the ports sit at a level that moves with VBE. The transfer at f0 is about 457 uS (output current over differential input voltage, 1 kOhm source resistors, ac bench at tt, extracted core). At code 15 the supply current rises to 313.6 uA (idd bench at code 15, tt, extracted core), which no row limits. Drawing 0.1 uA from VCMI raises the gain at f0 by 0.36 to 0.60 dB (review bench, extracted core).
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core, since every row simulates its extraction, and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet. The CI run of e126242 took 1804 s on 8 cores, of which the galpilot configuration took 1699 s (954 s of rows and 744 s of planted faults) and the core's 12 s. Its three runs of the flow took 115 to 119 s each, side by side with the rows.
+The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core and its extracted netlist, since every row simulates that extraction (with selft=0 put back on its npn13G2, as the schematic has it), and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet. The CI run of e126242 took 1804 s on 8 cores, of which the galpilot configuration took 1699 s (954 s of rows and 744 s of planted faults) and the core's 12 s. Its three runs of the flow took 115 to 119 s each, side by side with the rows. With the calibration's blocks in the circuit, CI is far over its budget of 30 minutes: the CI run of 061e826 took 4679 s and 405 CPU minutes and ended SIGNOFF OPEN, with the galpilot configuration taking 4601 s (3204 s of rows and 1397 s of planted faults), and two 1 ms ramps at the slow corner stopped at signoff's 30-minute time-out (signoff/pending); dr at slow, which timed out in the run of b97c9ec, finished within it.
 
 ## Calibration sequencer
 
-galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The transistors of the calibration (the trim of the dac and the replica with its comparator) are not built yet, so galcal now drives only galpilot's CODE pins. The datasheet gives its ports, reset state, cycle counts, LOAD and START, and its area and slack.
+galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The calibration's transistors are in galpilot: an 8-bit trim of the dac's reference (cells/dac.sp), an untrimmed copy of Iu from the bias, and the gm-C replica cells/calrep.sp, a chopped pair of 16 npn13G2 a side on one more sink of the dac, integrating onto C_R, with its rppd string, comparator and level shift of CALCMP, all off while CALEN is low. The trim bench holds M(t) to its rows at every corner, and the idd bench gives the supply current with CALEN high (row idd_cal). The cal_mismatch bench searches the trim on the whole circuit as galcal would; its transient stops with "timestep too small" in some trials, so its row cal_search_f0 stands in signoff/pending, and the row over 30 mismatch samples is not built. galcal and the circuit have not been simulated together yet. The datasheet gives its ports, reset state, cycle counts, LOAD and START, and its area and slack.
 
 `make logic` runs the logic bench, which compiles the self-checking testbench and the reset test with Icarus (`iverilog -g2012`) and prints failures and unknowns. `make flow` runs the flow bench, which runs the kit's stock OpenROAD flow on galcal in build/flow (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk` on two threads, 96.9 s of wall time and 110.5 s of CPU time in `make flow` on a5e82b2), times the routed design at the slow and fast Liberty corners one at a time with a 5 percent derate, and prints route_violations and the worst setup and hold slack at each corner. Both are command benches of signoff/galpilot.toml, so `make signoff` runs them too, and the planted fault tests/faults/galcal_keep_bit.patch must fail the logic bench there.
 
@@ -148,7 +159,7 @@ The records that are too long for CI run on the Verilog-A CCCDTA model, fitted b
 
 | Folder | Holds |
 |---|---|
-| cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift |
+| cells/ | one subcircuit a file: galpilot (top), bias, dac, core, cccdta1, cccdta2, testblk, lshift, calrep |
 | benches/ | ngspice decks of the rows, the shared bench fixture and the design review deck |
 | galpilot/ | the logic and flow benches of galcal, the test-mode estimator, its noise draws, its synthetic records and its time benchmark, the measurements that the benches run after ngspice, the model bench and the datasheet's table and plot scripts |
 | layout/ | the script that draws the core, its picture script and the layout rule measurement |

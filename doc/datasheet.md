@@ -12,18 +12,20 @@ Two current-controlled current-differencing transconductance amplifiers (CCCDTAs
 
 You drive the input ports of cccdta1 (p1 and n1) through 1 kOhm on each side, and these ports carry the input alone. The differencer of cccdta1 integrates the input current on C1 at z1. The OTA of cccdta1 has three outputs: a push-pull damping copy back into z1, a feed pair into the ports of cccdta2, and a push-pull output copy that becomes the output current. cccdta2 integrates the feed current on C2 at z2, and its OTA returns a loop copy to z1. No fed-back current lands on a node that your source drives, so f0 and Q do not depend on the impedance of the driving stage.
 
-Each port presents VT/I_S and each OTA has gm = IB/2VT. A PTAT bias generator sets the unit current Iu = VT ln 8 / R with an rppd resistor R, and the current DAC makes the OTA tails IB13 = 4 Iu (2 + code) and IB23 = Iu (2 + code). Every transconductance is therefore (2 + code) ln 8 / R times a fixed ratio, so f0 tracks only the rppd resistor and the cap_cmim capacitors and not temperature. Across the corners f0 at code 4 moves from 0.794 MHz (slow) to 1.163 MHz (fast), about -17 and +22 percent from its typical 0.953 MHz (sign-off run, extracted core). The typical f0 is therefore centred a few percent below the nominal 1 MHz, to keep both ends inside 0.75 to 1.25 MHz. f0 is untrimmed.
+Each port presents VT/I_S and each OTA has gm = IB/2VT. A PTAT bias generator sets the unit current Iu = VT ln 8 / R with an rppd resistor R, and the current DAC makes the OTA tails IB13 = 4 Iu (2 + code) and IB23 = Iu (2 + code). Every transconductance is therefore (2 + code) ln 8 / R times a fixed ratio, so f0 tracks only the rppd resistor and the cap_cmim capacitors and not temperature. Across the corners f0 at code 4 moves from 0.794 MHz (slow) to 1.163 MHz (fast), about -17 and +22 percent from its typical 0.953 MHz (sign-off run, extracted core). The typical f0 is therefore centred a few percent below the nominal 1 MHz, to keep both ends inside 0.75 to 1.25 MHz. Every figure of the rows is untrimmed, with TRIM0 to TRIM7 and CALEN low. An 8-bit trim of the dac's reference and a gm-C replica on the chip's reference clock are in the circuit for an on-chip calibration (see Calibration blocks).
 
 ```
-          CODE[3:0]  TEST                 (VDDD logic levels)
-              |        |
-          +---v--------v---+
-          |  lshift x5     |
-          +---+--------+---+
-              |        |
- +------+  Iu +--v--+  |   IB13, IB23, port sinks
- | bias +---->| dac +--|------------------------+
- +--+---+     +-----+  |                        |
+     CODE[3:0] TEST TRIM[7:0] CALEN CALRST CALINT CALCHP       (VDDD logic levels)
+         |      |      |        |     |      |      |
+     +---v------v------v--------v-----v------v------v---+
+     |                 lshift x17                        |
+     +---+------+------+--------+-----------------------+
+         |      |      | trim   | CALEN, CALRST, CALINT, CALCHP
+ +------+ Iu +--v--+   |        |            +-------------------------+
+ | bias +--->| dac |<--+        +----------->| calrep: replica pair on |
+ +--+---+    +--+--+-- replica tail itr ---->| the dac's sink, C_R,    |---> CALCMP
+    |  ir, untrimmed copy of Iu ------------>| rppd string, comparator |     (VDDD)
+    |           | IB13, IB23, port sinks     +-------------------------+
     | port bias, cascode lines, VCMI            |
     |              +----------------------------v----------+
 INP-+--- 1k ext -->| p1,n1 cccdta1 --feed pair--> p2,n2     |
@@ -36,7 +38,7 @@ INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
                    +------------------------------------------+
 ```
 
-The core (cccdta1, cccdta2, C1 and C2) is drawn. The bias, the DAC, the test block and the five level shifters are not drawn yet, and every figure simulates them as schematics.
+The core (cccdta1, cccdta2, C1 and C2) is drawn. The bias, the DAC, the test block, the calibration replica and the seventeen level shifters are not drawn yet, and every figure simulates them as schematics.
 
 ![Drawn core](core_layout.png)
 
@@ -54,6 +56,10 @@ The core (cccdta1, cccdta2, C1 and C2) is drawn. The bias, the DAC, the test blo
 | TOUT | mid-supply | the same current, with TEST high |
 | CODE0 to CODE3 | VDDD CMOS | tuning code, CODE0 is the least significant bit |
 | TEST | VDDD CMOS | test mode, asserted high |
+| TRIM0 to TRIM7 | VDDD CMOS | trim code t, two's complement, TRIM0 the least significant bit; all low is the untrimmed filter |
+| CALEN | VDDD CMOS | enables the replica, its tail and the bias copy; low in normal operation |
+| CALRST, CALINT, CALCHP | VDDD CMOS | reset, integration and chopper phase of the replica, from galcal |
+| CALCMP | VDDD CMOS out | the replica's decision, high once C_R has passed V_ref; low while CALEN is low |
 
 ## Operating conditions
 
@@ -71,7 +77,7 @@ Every figure in this datasheet is given at three corners, which span these range
 | slow | ss | wcs | 3.0 V | 1.08 V | -20 C |
 | fast | ff | bcs | 3.6 V | 1.32 V | 85 C |
 
-Unless another run is named, a figure comes from the sign-off run, the CI run of `signoff run` on a clean clone of e126242, with the core extracted. The circuits and the layout of this datasheet's commit are those of 6d02da1. Since then only the benches, the test-mode estimator and the calibration sequencer have changed. The CI run of 8d92285 gave the same figures as e126242 for every row of the circuit, and the CI runs of 6d02da1 and ba09618 did as well except in the two test rows, which read the estimator.
+Unless another run is named, a figure comes from the sign-off run, the CI run of `signoff run` on a clean clone of e126242, with the core extracted. The layout of this datasheet's commit is that of 6d02da1. Its circuits add the trim, the calibration replica, the bias copy and twelve level shifters, all off while CALEN is low, and the rows now simulate the extracted core with selft=0 on its npn13G2, as its schematic has it. At tt these moved f0 at code 4 from 0.9547 to 0.9560 MHz and the supply current at code 4 from 148.4 to 148.49 uA (ac and idd benches through signoff sim, extracted core, on the circuit of 377f6b8); the table below is still that of e126242. The CI run of 8d92285 gave the same figures as e126242 for every row of the circuit, and the CI runs of 6d02da1 and ba09618 did as well except in the two test rows, which read the estimator.
 
 The crossings between these corners (slow and cold, fast and hot at 3.0 V, and resistors and capacitors against transistors) were run once outside the sign-off. The crossings record lists every figure and the two cases that did not finish (see Known limits).
 
@@ -156,7 +162,7 @@ The plots are generated by `make plots`, which reruns the ac and testmode benche
 
 ![Response at codes 0, 4 and 15](response.png)
 
-*|Iout/Vd| at codes 0, 4 and 15 at tt, extracted core (ac bench, `signoff sim` in `make plots` on e43a74e).*
+*|Iout/Vd| at codes 0, 4 and 15 at tt, extracted core (ac bench, `signoff sim` in `make plots` on 377f6b8).*
 
 ![THD against amplitude](thd_amplitude.png)
 
@@ -216,7 +222,7 @@ The noiseless ringing alone reads f0 0.03 to 0.49 percent off the AC figure at e
 
 ![Test-mode ringing](testmode_ringing.png)
 
-*TOUT after the TEST edge at code 4, tt, extracted core, with noise drawn from the bench's density (testmode bench and its first burst, `signoff sim` in `make plots` on c9dcae3). The plot shows one record, the mean of eight and the noiseless ringing, with the part that the estimator skips and its fit window.*
+*TOUT after the TEST edge at code 4, tt, extracted core, with noise drawn from the bench's density (testmode bench and its first burst, `signoff sim` in `make plots` on 377f6b8). The plot shows one record, the mean of eight and the noiseless ringing, with the part that the estimator skips and its fit window.*
 
 ### Load and sample rate
 
@@ -283,9 +289,33 @@ The extracted core in this bench has no test block or level shifters around it, 
 
 The records under doc/records run on the model (`make sweep`): f0 and Q at all 16 codes at the three corners, THD over amplitude and over frequency at code 4, and a 200 us output spectrum with the pilot and two out-of-band tones. At codes other than 4 the records move only the tail currents of the two models, to those that the extracted core draws at that code, and keep every other parameter as fitted at code 4. Against the ac bench on the extracted core, the model's f0 is 0.5 to 0.7 percent low at code 0 and 0.9 to 1.7 percent high at code 15, and its Q at code 15 is 0.04 high at every corner (record of f0 and Q over the code), probably because the poles of the mirrors move with the current while the model's stay where they were fitted.
 
+## Calibration blocks
+
+Untrimmed, f0 at code 4 lies from 0.794 to 1.163 MHz over the corners (sign-off run of e126242, extracted core). The calibration trims it against the chip's reference clock: galcal (next section) searches an 8-bit trim code for the balance of a gm-C replica whose transconductor and capacitor are built like the core's. These blocks are in the circuit and are off, drawing leakage only, while CALEN is low, so every row above holds with the trim at 0 and CALEN low.
+
+The trim (cells/dac.sp) scales the reference of every leg of the dac, and so every tail and port sink, by M(t) = 15/D, where D is the width of the diode that every sink copies, 7.06 to 23.0 fingers in sixteenths of a finger. Each trim segment's gate stays on the diode's gate line and a switch in its drain turns it on, so a change of the trim does not disturb the sinks.
+
+| Corner | M(0) off 1 | M(-128) | M(127) | Largest step | Steps that do not raise M |
+|---|---|---|---|---|---|
+| tt | 0.144 % | 0.6529 | 2.1244 | 0.830 % | 0 |
+| slow | 0.166 % | 0.6530 | 2.1244 | 0.861 % | 0 |
+| fast | 0.122 % | 0.6528 | 2.1244 | 0.802 % | 0 |
+
+*trim bench, schematic of the bias and dac, `signoff sim signoff/galpilot.toml trim --corner C --samples 0` on the circuit of 377f6b8; rows trim_m0, trim_low, trim_high, trim_step and trim_monotonic. The largest step is taken where M lies between 0.66 and 1.72.*
+
+![Trim factor](trim.png)
+
+*M(t) at the three corners, from the same runs (`make plots`).*
+
+The replica's tail is one more sink of the dac, beside those of IB13 and IB23, so the calibration also trims out the spread of the dac's sinks. The bias gives the replica an untrimmed copy of Iu for its rppd string. The replica (cells/calrep.sp) is a pair of 16 npn13G2 a side in common centroid, chopped at its bases and collectors, whose output mirror integrates V_in, a tap of the string, onto C_R, two units of the core's capacitor, for 32 clock periods. A comparator, auto-zeroed during the reset and the integration, then compares C_R with V_ref, a second tap of the same string, and its decision comes out at CALCMP on VDDD. C_R integrates about 350 mV in a window near the balance (private whole-circuit transients of the trim search at tt, extracted core, with the integrator of 377f6b8). The balance is meant to sit half a trim step above the M that puts f0 at code 4 on 1.000 MHz at tt; the search has not yet run far enough to set it to that, and the trims it found put f0 within 2 percent of 1.000 MHz (below).
+
+With CALEN high the supply current at code 4 rises by 12.85 uA, from 148.49 to 161.34 uA at tt (row idd_cal, at most 25 uA more; idd bench, `signoff sim signoff/galpilot.toml idd --corner tt --samples 0` on the circuit of 377f6b8, extracted core).
+
+A bench (benches/cal_mismatch.sp) searches the trim on the whole circuit as galcal would, decision by decision, and then measures f0 at code 4 at the trim found. Its transient stops with "timestep too small" in some of its trials (design failure notes), so the row cal_search_f0 gives no figure yet and stands in signoff/pending. Where the search ran through, f0 at code 4 came to 1.003 MHz at tt (trim 12, untrimmed 0.956 MHz) 0.981 MHz at slow (trim 46, untrimmed 0.797 MHz) and 0.997 MHz at fast (trim -41, untrimmed 1.166 MHz) (cal_mismatch bench through signoff sim, extracted core, the runs named in the design failure notes). The search over mismatch is not run yet.
+
 ## Calibration sequencer
 
-galcal (rtl/galcal.sv) is the logic of the f0 calibration against the chip's reference clock. It runs a successive approximation on an 8-bit trim of the dac's reference and reads a comparator that tells it whether a replica transconductor, integrating onto a replica capacitor for 32 clock periods, has passed its balance. The replica, the trim of the dac and the level shifters of the trim and control lines are not in galpilot yet, so today galcal drives only the code. You place galcal beside galpilot, or synthesise it with your own logic, and drive CODE0 to CODE3 from its code outputs.
+galcal (rtl/galcal.sv) is the logic of the f0 calibration against the chip's reference clock. It runs a successive approximation on an 8-bit trim of the dac's reference and reads a comparator that tells it whether a replica transconductor, integrating onto a replica capacitor for 32 clock periods, has passed its balance. The trim, the replica and the level shifters of their lines are in galpilot (see Calibration blocks). You place galcal beside galpilot, or synthesise it with your own logic, and connect its trim, calen, calrst, calint, calchp and code outputs to TRIM0 to TRIM7, CALEN, CALRST, CALINT, CALCHP and CODE0 to CODE3, and CALCMP to its cmp input. galcal and the circuit have not yet been simulated together; the Calibration blocks section gives a search of the trim that a bench runs on the whole circuit as galcal would.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -358,3 +388,6 @@ The sign-off run gave the same figures. The worst setup path is the combinationa
 - Drawing the full 0.1 uA from VCMI raises the gain at f0 by 0.60 dB at slow, above the 0.5 dB allowed for the pin limit in the design review (review bench, extracted core).
 - A 1 ms supply ramp at code 15 gives no figure at two hot crossings (fast devices at 85 C with VDD 3.6 V, and ss transistors with bcs passives at 85 C and 3.0 V). Both runs stop with "timestep too small" on an npn13G2 of the vbp line as the code level shifters flip. The same ramps pass at tt, slow and fast and at the other eight crossings.
 - The sign-off tool writes every row of the whole circuit as met "on the schematic", although the core is simulated from its extracted layout. The sources in this datasheet are set per row instead.
+- The calibration's trim search gives no figure yet: its whole-circuit transient stops with "timestep too small" in some trials, and the search over 30 mismatch samples has not been run (see Calibration blocks). galcal and the circuit have not been simulated together.
+- The trim's largest step reached 2 percent and the trim reversed in 3 of 6 mismatch seeds of the trim bench (a private mismatch run of the bias and dac schematics while the trim was designed), where the segments' mismatch outweighs a sixteenth of a finger.
+- Since the trim and the replica came in, the whole circuit's runs at the slow corner are several times slower. The two 1 ms ramps at slow did not finish within the sign-off's 30-minute time-out in the CI runs of b97c9ec and 061e826, and dr at slow did not in the first of them. The two start-up rows stand in signoff/pending, which names the private runs that traced the slowdown to the trim's stacked segments and the replica.

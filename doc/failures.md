@@ -77,3 +77,36 @@ Since the load's settling is fitted, the skip could be shortened. At 20 ns, just
 
 ## Settling count of the sequencer truncated
 The settling count of galcal was first written as 128 in a 7-bit constant. Icarus warned that the constant was truncated, which would have left no settling at all before the first trial. The constant is now 8 bits wide and the counter is loaded with 127, so that CALEN is high for 128 clocks before the first CALRST, which the logic bench checks clock by clock.
+
+## Calibration replica: integrate and dump switches overlapped
+The replica's output goes through one switch onto C_R while CALINT is high and through another to vd outside the window. Both were first driven straight from the level shifter of CALINT, whose two outputs cross at mid-swing, so for a few ns at the fall of CALINT both were on and vd, about 0.4 V above C_R, put 30 to 40 mV onto C_R at the end of every window. That is about a tenth of the 350 mV that C_R integrates, and the first whole-circuit trim search at tt (cal_mismatch deck, on 436e001) ended at t = 37 with f0 at code 4 at 1.126 MHz, 12.6 percent high. A pair of cross-coupled NOR gates now drives the two switches so that one is off before the other turns on, the comparator's phase logic takes the integrate switch's gate, and the same search ends at t = 12 with f0 at 1.003 MHz (the cal_mismatch deck at tt through signoff sim, on the schematic with the extracted core).
+
+## Trim change dipped the dac's gate line
+The trim segments of the dac's diode were first switched at their gates: a pass switch put vgd on a segment's gate and a pull-down held it at VSS. On a change of the trim the two switches of a segment overlapped at mid-swing and shorted vgd to VSS for a moment, and a segment turned on drew its gate charge from vgd. vgd fell from 0.65 to 0.53 V and took about 0.2 us to recover, which moved the replica's tail during the next window (private whole-circuit transient with the trim stepped). Every segment's gate now stays on vgd and one switch in its drain turns it on, and vgd moves to its new level within 0.1 us without a dip (the same transient).
+
+## Calibration replica's nodes floated with CALEN low
+With CALEN low the replica's string, dump follower, output mirror, C_R, preamplifier tail, latch tail and delay source had no defined level, since their bias lines are off. Small devices on enb or en now pull each of them to a rail while CALEN is low, so that the whole circuit's operating point has one solution and the replica draws leakage only.
+
+## Replica latch favoured one decision
+The comparator's latch first drove the decision's inverter from one side only. The lighter side of a latch falls first, so the latch leaned to one answer. Each side now drives an inverter of the same size (private runs of calrep).
+
+## Replica's dump moved the string
+Outside the window the replica's output first went into vo, the start level of C_R and the top of the rppd string, and each switch of the output moved vo and the string's current. The output now goes to vd, which a diode on vo and a follower of the same density hold within a few mV of vo. The follower first shared its gate with the string's top on ir, and its steps took 0.5 us to settle there; it now has its own gate (private runs of calrep).
+
+## Steps on the string's bottom
+The string first ended in a current sink. A step of the replica cascode's current on vt then moved the string's current, and with it V_in and V_ref. The string now ends in a diode, whose current does not follow vt (private runs of calrep).
+
+## Strobe delay kicked the preamplifier's tail
+The current source that discharges the strobe delay first hung on the replica's PMOS bias line, which also sets the preamplifier's tail, and each start of the delay kicked the tail just before the latch fired. It now copies the string's bottom diode on vt (private runs of calrep).
+
+## Level shift of CALCMP flipped by itself
+The low-voltage latch that takes the decision down to VDDD was first left to hold its state alone, and it flipped in transients with steps of a few ns. One of its sides is now always pulled down, yb while the decision is high and y otherwise (private runs of calrep).
+
+## Trim search's transient stopped by the simulator
+The cal_mismatch deck searches the trim on the whole circuit as galcal does. Its transients stop with "timestep too small", an npn13G2 of the bias or of the replica failing its convergence test, in some trials, mostly within 40 ns after CALINT falls, where the comparator's strobe delay runs and the latch fires. The same trial passes or stops with small changes of the tolerances, so the stop is the simulator's, and the circuit's waveforms up to it are smooth. Three attempts were made, each run through signoff sim at tt, slow and fast on the schematic with the extracted core:
+
+1. The two circuit faults above (the overlapping integrate and dump switches and the trim's gate switching) were mended, and the search was run as one transient that pauses before each CALRST. At tt it ran through once with the sign-off's tolerances and a 1 pA rshunt, which the operating point with CALEN high needs (trim 12, f0 at code 4 at 1.003 MHz, 0.35 percent off), and stopped in the first decision after a later change to the comparator's phase logic.
+2. Tolerances were varied in about 30 private runs of that transient at tt: reltol 1e-4, 3e-4 and 1e-3, the largest step 5, 10, 20 and 50 ns, gmin, abstol, vntol, chgtol, itl4, maxord 2, the trapezoidal method (which ran through but let the latch decide against a 16 mV input) and KLU (which stopped at the first point). Each setting that ran through at one corner or state stopped at another: with reltol 1e-3 and abstol 1e-10 the search ran through at tt (0.49 percent) and stopped at slow and fast.
+3. The extracted core had left the kit's default of self-heating on its 30 npn13G2, whose VBIC temperature came out NaN once in every run; the extraction now gets selft=0 back, as the schematic has it, which removed the NaN and not the stops. Each trial was then made a short transient of its own from the operating point with CALEN high at its trim, and a trial that stops is run again with a shorter step and then at reltol 1e-4. The search then ran through at tt (2 tries run again, trim 9, 0.78 percent), slow (1 try, trim 46, 1.87 percent) and fast (9 tries, trim -41, 0.30 percent), but signoff reads the logged stop of a try as a failed run and gives no figure.
+
+The row cal_search_f0 therefore stands in signoff/pending with these figures, and the row of 30 mismatch samples is not built.
