@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 OPENVAF ?= openvaf
 
-.PHONY: all test gds extracted osdi logic flow signoff crossings sweep testnoise benchmark plots datasheet clean
+.PHONY: all test gds extracted osdi logic flow signoff crossings sweep testnoise calmismatch benchmark plots datasheet clean
 
 all: test gds extracted osdi
 
@@ -95,6 +95,13 @@ sweep: gds extracted osdi
 # It is kept out of CI and make signoff. It fails when a point fails, and writes the record all the same.
 testnoise: gds extracted osdi
 	$(PYTHON) -m galpilot.testnoise --out build/testnoise --records doc/records
+
+# trim search over the 30 mismatch samples at tt, written to doc/records/cal_mismatch.md
+# It is kept out of CI and make signoff: the samples take about 105 CPU minutes, over the 25
+# that the CI budget gives them. It fails when a sample misses its row or gives no figure,
+# and writes the record all the same.
+calmismatch: gds extracted osdi
+	$(PYTHON) -m galpilot.calmismatch --out build/calmismatch --records doc/records
 
 # time of one test-mode estimate on seeded synthetic records, printed and not judged
 benchmark:

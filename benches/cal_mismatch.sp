@@ -3,7 +3,7 @@
 .include cells/galpilot.sp
 .include benches/fixture.sp
 
-.param code=4
+.param code=4 trim=0 cal=0
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -12,29 +12,10 @@ Vtest test 0 0
 xdut vdd vddd 0 inp inn vcmi out tout code0 code1 code2 code3 testpin
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 calen calrst calint calchp calcmp galpilot
 xfix vdd vddd 0 vd test inp inn vcmi outl toutl code0 code1 code2 code3 testpin
-+ ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 fen frst fint fchp calcmp fixture code={code}
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 calen frst fint fchp calcmp fixture
++ code={code} trim={trim} cal={cal}
 Vout out outl 0
 Vtout tout toutl 0
-
-* trim and CALEN, set between the analyses
-Vt0 at0 0 0
-Vt1 at1 0 0
-Vt2 at2 0 0
-Vt3 at3 0 0
-Vt4 at4 0 0
-Vt5 at5 0 0
-Vt6 at6 0 0
-Vt7 at7 0 0
-Ven aen 0 0
-Xbt0 trim0 at0 vddd 0 sg13g2_buf_1
-Xbt1 trim1 at1 vddd 0 sg13g2_buf_1
-Xbt2 trim2 at2 vddd 0 sg13g2_buf_1
-Xbt3 trim3 at3 vddd 0 sg13g2_buf_1
-Xbt4 trim4 at4 vddd 0 sg13g2_buf_1
-Xbt5 trim5 at5 vddd 0 sg13g2_buf_1
-Xbt6 trim6 at6 vddd 0 sg13g2_buf_1
-Xbt7 trim7 at7 vddd 0 sg13g2_buf_1
-Xben calen aen vddd 0 sg13g2_buf_1
 
 * galcal's bit cycle on its 25 MHz clock, 40 clocks from the rise of CALRST
 * CALRST for 4 clocks, CALINT for 32 with CALCHP high for the 16 between the first 8 and
@@ -53,18 +34,16 @@ Xbchp calchp achp vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-* rshunt, 1 pA at 1 V on every node, lets the transient start from the operating point
-* with CALEN high. reltol 1e-3 moves C_R's level at a decision by about 1 mV of its 350 mV,
-* under a trim step, and halves the transient's points.
-option noinit rshunt=1e12 reltol=1e-3
+* rshunt, 1 pA at 1 V on every node, lets the operating point with CALEN high converge at
+* the slow corner. reset builds the circuit again, so it is given again after each reset.
+option noinit rshunt=1e12
 
-* The trim's and CALEN's sources are altered, never the netlist, so the circuit and its
-* mismatch draw stay as parsed. Every analysis opens a new plot, so the search keeps its
-* state in shell variables.
+* The trim and CALEN are parameters of the fixture's buffers, set by alterparam and reset;
+* the run keeps its mismatch draw across them. Every analysis opens a new plot, so the
+* search keeps its state in shell variables.
 
 * f0 at code 4 untrimmed, calibration off
 op
-set vhi = "$&vddd"
 ac dec 100 1e4 1e8
 unlet gmax flo fhi
 let g = mag(i(vout))
@@ -81,58 +60,31 @@ rusage time
 * trim, the state that galcal's reset leaves: CALRST from 40 ns for 4 clocks, CALINT for 32,
 * and the decision, read 2 ns before the next rise of CALRST, where galcal's flip-flops have
 * taken CALCMP. A high CALCMP (gm/C above the balance) clears the trial bit. The first trial,
-* u = 128, is t = 0 with every trim bit low. A transient that stops before its end with
-* "timestep too small" is run again with a shorter largest step, then at reltol 1e-4, and
-* the retries are printed.
-alter ven dc = $vhi
+* u = 128, is t = 0. The transients keep the sign-off's reltol of 1e-4: at 1e-3 some stopped
+* with "timestep too small" where CALINT falls or the latch fires.
 set u = 0
 set trialv = 128
 set decisions = 0
-set retries = 0
 foreach w 64 32 16 8 4 2 1 0
-  * the trial's trim, bit i of t from bit i of u, and bit 7 from its complement
-  let bits = $trialv
-  foreach b 0 1 2 3 4 5 6 7
-    let bit = bits-2*floor(bits/2)
-    let bits = floor(bits/2)
-    if $b = 7
-      let bit = 1-bit
-    end
-    let level = bit*$vhi
-    alter vt$b dc = $&level
-  end
-  set decided = 0
-  foreach try 1 2 3
-    if $decided = 0
-      if $try = 1
-        tran 2n 1.638u 0 20n
-      end
-      if $try = 2
-        tran 2n 1.638u 0 5n
-      end
-      if $try = 3
-        option reltol=1e-4
-        tran 2n 1.638u 0 5n
-        option reltol=1e-3
-      end
-      * a decision counts only where the transient reached its end
-      let tend = time[length(time)-1]
-      if tend > 1.6379e-6
-        let cmp = v(calcmp)[length(v(calcmp))-1]
-        set decided = 1
-        let count = $decisions+1
-        set decisions = "$&count"
-        echo "trial at u $trialv, CALCMP $&cmp V"
-        if cmp < $vhi/2
-          set u = $trialv
-        end
-      else
-        let count = $retries+1
-        set retries = "$&count"
-      end
-      destroy all
+  let t = $trialv - 128
+  alterparam trim = $&t
+  alterparam cal = 1
+  reset
+  option noinit rshunt=1e12
+  tran 2n 1.638u 0 20n
+  * a decision counts only where the transient reached its end
+  let tend = time[length(time)-1]
+  if tend > 1.6379e-6
+    let cmp = v(calcmp)[length(v(calcmp))-1]
+    let vhalf = v(vddd)[length(v(vddd))-1]/2
+    let count = $decisions+1
+    set decisions = "$&count"
+    echo "trial at u $trialv, CALCMP $&cmp V"
+    if cmp < vhalf
+      set u = $trialv
     end
   end
+  destroy all
   let trial = $u+$w
   set trialv = "$&trial"
 end
@@ -140,19 +92,12 @@ end
 rusage time
 
 * f0 at code 4 at the trim found, calibration off
-alter ven dc = 0
 let code_found = $u - 128
 set trim_found = "$&code_found"
-let bits = $u
-foreach b 0 1 2 3 4 5 6 7
-  let bit = bits-2*floor(bits/2)
-  let bits = floor(bits/2)
-  if $b = 7
-    let bit = 1-bit
-  end
-  let level = bit*$vhi
-  alter vt$b dc = $&level
-end
+alterparam trim = $trim_found
+alterparam cal = 0
+reset
+option noinit rshunt=1e12
 op
 ac dec 100 1e4 1e8
 unlet gmax flo fhi
@@ -167,7 +112,6 @@ let cal_err_code4_pct = 100*abs(f0_cal_mhz-1.0)/1.0
 * every decision must have been read, or no figure is printed
 if $decisions = 8
   echo "trim_code = $trim_found"
-  echo "tran_retries = $retries"
   echo "f0_uncal_mhz = $f0_uncal"
   echo "f0_cal_mhz = $&f0_cal_mhz"
   echo "cal_err_code4_pct = $&cal_err_code4_pct"

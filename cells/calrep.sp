@@ -38,9 +38,13 @@ XCbp vbp vdd cap_cmim w=10u l=10u                     ; 0.15 pF, up within 1 us 
 * rppd string
 * Every unit is w=1u l=14.5u, 3.8 kOhm, its own instance, so that each draws its
 * own mismatch. V_in is 4 groups of 8 units in parallel, half a unit. V_ref is the
-* 42 units, a quarter and an eighth between vo and vref, so V_ref/V_in = 84.75 is a
+* 42 units, a half and a quarter between vo and vref, so V_ref/V_in = 85.5 is a
 * ratio of units. The knob is the count of units above vref: the fractions on either
-* side of it can move across, and a unit is 2.4 percent of the balance, an eighth 0.3.
+* side of it can move across, and a unit is 2.3 percent of the balance, an eighth 0.3.
+* At 84.75 the search at tt ended on trim 9, 0.78 percent under 1.000 MHz, so the
+* balance lay between the f0 of trims 9 and 10, 0.992 and 1.001 MHz. Three eighths more,
+* 0.89 percent, put it between 1.001 and 1.010 MHz, which holds the aim of half a step
+* (0.43 percent) above 1.000 MHz.
 XRr01 vo r01 vss rppd w=1u l=14.5u b=0
 XRr02 r01 r02 vss rppd w=1u l=14.5u b=0
 XRr03 r02 r03 vss rppd w=1u l=14.5u b=0
@@ -83,18 +87,12 @@ XRr39 r38 r39 vss rppd w=1u l=14.5u b=0
 XRr40 r39 r40 vss rppd w=1u l=14.5u b=0
 XRr41 r40 r41 vss rppd w=1u l=14.5u b=0
 XRr42 r41 r42 vss rppd w=1u l=14.5u b=0
-XRq1 r42 rq vss rppd w=1u l=14.5u b=0                 ; quarter unit
+XRq1 r42 rq vss rppd w=1u l=14.5u b=0                 ; half unit
 XRq2 r42 rq vss rppd w=1u l=14.5u b=0
-XRq3 r42 rq vss rppd w=1u l=14.5u b=0
-XRq4 r42 rq vss rppd w=1u l=14.5u b=0
-XRe1 rq vref vss rppd w=1u l=14.5u b=0                ; eighth unit
+XRe1 rq vref vss rppd w=1u l=14.5u b=0                ; quarter unit
 XRe2 rq vref vss rppd w=1u l=14.5u b=0
 XRe3 rq vref vss rppd w=1u l=14.5u b=0
 XRe4 rq vref vss rppd w=1u l=14.5u b=0
-XRe5 rq vref vss rppd w=1u l=14.5u b=0
-XRe6 rq vref vss rppd w=1u l=14.5u b=0
-XRe7 rq vref vss rppd w=1u l=14.5u b=0
-XRe8 rq vref vss rppd w=1u l=14.5u b=0
 XRh1 vref rh vss rppd w=1u l=14.5u b=0                ; half unit
 XRh2 vref rh vss rppd w=1u l=14.5u b=0
 XRl1 rh va vss rppd w=0.5u l=42u b=1                  ; 44 kOhm, va 0.45 V below vo
