@@ -35,8 +35,12 @@ Xbchp calchp achp vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 * rshunt, 1 pA at 1 V on every node, lets the operating point with CALEN high converge at
-* the slow corner. reset builds the circuit again, so it is given again after each reset.
-option noinit rshunt=1e12
+* the slow corner. trtol 1, seven times tighter than the default on the local truncation
+* error, takes shorter steps into the edges of CALINT and of the strobe delay, where a trial
+* or two of a search stopped with "timestep too small" at the default; 26 single trials at
+* the three corners ran through with it. reset builds the circuit again, so the options
+* are given again after each reset.
+option noinit rshunt=1e12 trtol=1
 
 * The trim and CALEN are parameters of the fixture's buffers, set by alterparam and reset;
 * the run keeps its mismatch draw across them. Every analysis opens a new plot, so the
@@ -60,8 +64,8 @@ rusage time
 * trim, the state that galcal's reset leaves: CALRST from 40 ns for 4 clocks, CALINT for 32,
 * and the decision, read 2 ns before the next rise of CALRST, where galcal's flip-flops have
 * taken CALCMP. A high CALCMP (gm/C above the balance) clears the trial bit. The first trial,
-* u = 128, is t = 0. The transients keep the sign-off's reltol of 1e-4: at 1e-3 some stopped
-* with "timestep too small" where CALINT falls or the latch fires.
+* u = 128, is t = 0. The transients keep the sign-off's reltol of 1e-4: at 1e-3 more of them
+* stopped with "timestep too small" where CALINT falls or the latch fires.
 set u = 0
 set trialv = 128
 set decisions = 0
@@ -70,7 +74,7 @@ foreach w 64 32 16 8 4 2 1 0
   alterparam trim = $&t
   alterparam cal = 1
   reset
-  option noinit rshunt=1e12
+  option noinit rshunt=1e12 trtol=1
   tran 2n 1.638u 0 20n
   * a decision counts only where the transient reached its end
   let tend = time[length(time)-1]
@@ -97,7 +101,7 @@ set trim_found = "$&code_found"
 alterparam trim = $trim_found
 alterparam cal = 0
 reset
-option noinit rshunt=1e12
+option noinit rshunt=1e12 trtol=1
 op
 ac dec 100 1e4 1e8
 unlet gmax flo fhi

@@ -176,12 +176,12 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - A PMOS copy of the dac's reference as the replica's tail would not see the sinks of the dac: over 30 mismatch samples at tt the dac from Iu to the tails spreads with a sigma of 2.0 percent (a review deck of the extracted core).
      - degrades the calibration over mismatch
      - The replica's tail is one more NMOS sink on the dac's gate line vgd (cells/dac.sp, XMotr), sized with the sinks of IB13 and IB23 and to be drawn in common centroid with them, and off while CALEN is low.
-     - Not covered yet: the row of 30 mismatch samples is not built, and cal_search_f0 gives no figure (signoff/pending). Supply current with CALEN high, row idd_cal: 12.85 uA more at tt (``signoff sim signoff/galpilot.toml idd --corner tt``, extracted core).
+     - The trim search over the 30 mismatch samples at tt, outside CI (``make calmismatch``, doc/records/cal_mismatch.md): REVIEW_MISMATCH. Row cal_search_f0 at the three corners (finding 36). Supply current with CALEN high, row idd_cal: 12.85 uA more at tt (``signoff sim signoff/galpilot.toml idd --corner tt``, extracted core).
    * - 34
      - A quad of single npn13G2 devices as the replica's pair leaves 2.2 percent of chopping residue at 3 sigma, since the kit draws a 10 percent area mismatch per instance.
      - degrades the calibration at 3 sigma
      - 16 Nx=1 instances a side in a 4 by 8 common-centroid order (cells/calrep.sp), 0.28 percent of residue at 3 sigma by the same hand calculation, and the integration chopped + - - + (finding 32).
-     - Not covered by a row yet: the mismatch row is not built (signoff/pending).
+     - The trim search over the 30 mismatch samples at tt, outside CI (``make calmismatch``): REVIEW_MISMATCH_SHORT. It has no row of the sign-off (signoff/pending, cal-mismatch).
    * - 35
      - The trim must reach a part 25 percent low by mismatch at the slow corner, which needs M = 1.71, and a part that high, with steps fine enough for the 3 percent aim.
      - blocks the calibration at the corners
@@ -190,5 +190,5 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
    * - 36
      - The kit draws each device's mismatch in the order in which the netlist expands, so a deck of the replica, bias and dac alone draws other values than the whole circuit for the same seed, and a trim found there belongs to another part.
      - invalidates a mismatch figure of the calibration
-     - The search runs on the whole circuit (benches/cal_mismatch.sp) and alters only sources between its analyses, so the netlist and its draw stay as parsed.
-     - Row cal_search_f0 at the three corners, in signoff/pending: the search's transient stops with "timestep too small" in some trials. Where it ran through, f0 at code 4 was 0.35 percent off at tt (trim 12) 1.87 percent off at slow (trim 46, one try run again) and 0.30 percent off at fast (trim -41, nine tries run again) (design failure notes). The mismatch row is not built.
+     - The search runs on the whole circuit (benches/cal_mismatch.sp), with the trim and CALEN set by alterparam and reset, across which a run keeps its mismatch draw.
+     - Row cal_search_f0 at the three corners: f0 at code 4 0.05, 1.38 and 0.42 percent off 1.000 MHz after the search at tt, slow and fast (trims 11, 47 and -39; ``signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast``, extracted core). The 30 mismatch samples run outside CI (``make calmismatch``).

@@ -307,11 +307,21 @@ The trim (cells/dac.sp) scales the reference of every leg of the dac, and so eve
 
 *M(t) at the three corners, from the same runs (`make plots`).*
 
-The replica's tail is one more sink of the dac, beside those of IB13 and IB23, so the calibration also trims out the spread of the dac's sinks. The bias gives the replica an untrimmed copy of Iu for its rppd string. The replica (cells/calrep.sp) is a pair of 16 npn13G2 a side in common centroid, chopped at its bases and collectors, whose output mirror integrates V_in, a tap of the string, onto C_R, two units of the core's capacitor, for 32 clock periods. A comparator, auto-zeroed during the reset and the integration, then compares C_R with V_ref, a second tap of the same string, and its decision comes out at CALCMP on VDDD. C_R integrates about 350 mV in a window near the balance (private whole-circuit transients of the trim search at tt, extracted core, with the integrator of 377f6b8). The balance is meant to sit half a trim step above the M that puts f0 at code 4 on 1.000 MHz at tt; the search has not yet run far enough to set it to that, and the trims it found put f0 within 2 percent of 1.000 MHz (below).
+The replica's tail is one more sink of the dac, beside those of IB13 and IB23, so the calibration also trims out the spread of the dac's sinks. The bias gives the replica an untrimmed copy of Iu for its rppd string. The replica (cells/calrep.sp) is a pair of 16 npn13G2 a side in common centroid, chopped at its bases and collectors, whose output mirror integrates V_in, a tap of the string, onto C_R, two units of the core's capacitor, for 32 clock periods. A comparator, auto-zeroed during the reset and the integration, then compares C_R with V_ref, a second tap of the same string, and its decision comes out at CALCMP on VDDD. C_R integrates about 350 mV in a window near the balance (private whole-circuit transients of the trim search at tt, extracted core, with the integrator of 377f6b8). The balance sits at V_ref/V_in = 85.5, a ratio of string units. At 84.75 the search at tt ended on trim 9, with f0 at code 4 0.78 percent under 1.000 MHz, so the balance lay between the f0 of trims 9 and 10 (0.992 and 1.001 MHz); three eighths of a unit more, 0.89 percent, put it between 1.001 and 1.010 MHz, which holds the aim of half a trim step (0.43 percent) above 1.000 MHz.
 
 With CALEN high the supply current at code 4 rises by 12.85 uA, from 148.49 to 161.34 uA at tt (row idd_cal, at most 25 uA more; idd bench, `signoff sim signoff/galpilot.toml idd --corner tt --samples 0` on the circuit of 377f6b8, extracted core).
 
-A bench (benches/cal_mismatch.sp) searches the trim on the whole circuit as galcal would, decision by decision, and then measures f0 at code 4 at the trim found. Its transient stops with "timestep too small" in some of its trials (design failure notes), so the row cal_search_f0 gives no figure yet and stands in signoff/pending. Where the search ran through, f0 at code 4 came to 1.003 MHz at tt (trim 12, untrimmed 0.956 MHz) 0.981 MHz at slow (trim 46, untrimmed 0.797 MHz) and 0.997 MHz at fast (trim -41, untrimmed 1.166 MHz) (cal_mismatch bench through signoff sim, extracted core, the runs named in the design failure notes). The search over mismatch is not run yet.
+A bench (benches/cal_mismatch.sp) searches the trim on the whole circuit as galcal would, decision by decision: eight short transients from the operating point with CALEN high, each after alterparam of the trim and reset, and then the AC at the trim found (row cal_search_f0, at most 3 percent).
+
+| Corner | Trim found | f0 at code 4 untrimmed | f0 at code 4 at the trim found | Off 1.000 MHz |
+|---|---|---|---|---|
+| tt | 11 | 0.956 MHz | 1.0005 MHz | 0.05 % |
+| slow | 47 | 0.797 MHz | 0.9862 MHz | 1.38 % |
+| fast | -39 | 1.166 MHz | 1.0042 MHz | 0.42 % |
+
+*cal_mismatch bench, `signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast` on the circuit of CALCOMMIT, extracted core.*
+
+The search over the 30 mismatch samples at tt runs outside CI (`make calmismatch`, doc/records/cal_mismatch.md): CALMISMATCH_SUMMARY
 
 ## Calibration sequencer
 
@@ -388,6 +398,6 @@ The sign-off run gave the same figures. The worst setup path is the combinationa
 - Drawing the full 0.1 uA from VCMI raises the gain at f0 by 0.60 dB at slow, above the 0.5 dB allowed for the pin limit in the design review (review bench, extracted core).
 - A 1 ms supply ramp at code 15 gives no figure at two hot crossings (fast devices at 85 C with VDD 3.6 V, and ss transistors with bcs passives at 85 C and 3.0 V). Both runs stop with "timestep too small" on an npn13G2 of the vbp line as the code level shifters flip. The same ramps pass at tt, slow and fast and at the other eight crossings.
 - The sign-off tool writes every row of the whole circuit as met "on the schematic", although the core is simulated from its extracted layout. The sources in this datasheet are set per row instead.
-- The calibration's trim search gives no figure yet: its whole-circuit transient stops with "timestep too small" in some trials, and the search over 30 mismatch samples has not been run (see Calibration blocks). galcal and the circuit have not been simulated together.
+- The calibration's trim search over the 30 mismatch samples at tt runs outside CI, by `make calmismatch`, and has no row of the sign-off (see Calibration blocks). galcal and the circuit have not been simulated together.
 - The trim's largest step reached 2 percent and the trim reversed in 3 of 6 mismatch seeds of the trim bench (a private mismatch run of the bias and dac schematics while the trim was designed), where the segments' mismatch outweighs a sixteenth of a finger.
 - Since the trim and the replica came in, the whole circuit's runs at the slow corner are several times slower. The two 1 ms ramps at slow did not finish within the sign-off's 30-minute time-out in the CI runs of b97c9ec and 061e826, and dr at slow did not in the first of them. The two start-up rows stand in signoff/pending, which names the private runs that traced the slowdown to the trim's stacked segments and the replica.

@@ -106,11 +106,13 @@ The low-voltage latch that takes the decision down to VDDD was first left to hol
 With the trim's segments and calrep in the circuit, whole-circuit transients at the slow corner spent most of their time factoring the matrix: a 2 us transient of the dr deck at slow took 120 s, 31.7 s of it in the transient's factorisations, against 29 s and 1.5 s at tt (private runs of the dr deck's circuit, extracted core, 5611 equations), and the 1 ms ramps at slow ran past signoff's 30-minute time-out in CI. The per-iteration factor time was 13.7 ms at slow and 0.75 ms at tt on the same matrix, so the ordering, not the size, had grown: at -20 C many entries lie below the sparse solver's default pivot threshold of 1e-13, so it chose pivots off the diagonal and filled the matrix in. With pivtol=1e-20 in the sign-off's [spice] options the same run took 32 s and 1.7 s of factoring, and both 1 ms ramps at slow ran through in 23 minutes each, beside three other runs (`signoff sim signoff/galpilot.toml startup --corner slow`). Leaving out the trim's series stacks (4.7 ms an iteration) or calrep (5 ms) had helped less.
 
 ## Trim search's transient stopped by the simulator
-The cal_mismatch deck searches the trim on the whole circuit as galcal does. Its transients stop with "timestep too small", an npn13G2 of the bias or of the replica failing its convergence test, in some trials, mostly within 40 ns after CALINT falls, where the comparator's strobe delay runs and the latch fires. The same trial passes or stops with small changes of the tolerances, so the stop is the simulator's, and the circuit's waveforms up to it are smooth. Four attempts were made, each run through signoff sim at tt, slow and fast on the schematic with the extracted core:
+The cal_mismatch deck searches the trim on the whole circuit as galcal does. Its transients stop with "timestep too small", an npn13G2 of the bias or of the replica failing its convergence test, in some trials, mostly within 40 ns after CALINT falls, where the comparator's strobe delay runs and the latch fires. The same trial passes or stops with small changes of the tolerances, so the stop is the simulator's, and the circuit's waveforms up to it are smooth. Five attempts were made, each run through signoff sim at tt, slow and fast on the schematic with the extracted core:
 
 1. The two circuit faults above (the overlapping integrate and dump switches and the trim's gate switching) were mended, and the search was run as one transient that pauses before each CALRST. At tt it ran through once with the sign-off's tolerances and a 1 pA rshunt, which the operating point with CALEN high needs (trim 12, f0 at code 4 at 1.003 MHz, 0.35 percent off), and stopped in the first decision after a later change to the comparator's phase logic.
 2. Tolerances were varied in about 30 private runs of that transient at tt: reltol 1e-4, 3e-4 and 1e-3, the largest step 5, 10, 20 and 50 ns, gmin, abstol, vntol, chgtol, itl4, maxord 2, the trapezoidal method (which ran through but let the latch decide against a 16 mV input) and KLU (which stopped at the first point). Each setting that ran through at one corner or state stopped at another: with reltol 1e-3 and abstol 1e-10 the search ran through at tt (0.49 percent) and stopped at slow and fast.
 3. The extracted core had left the kit's default of self-heating on its 30 npn13G2, whose VBIC temperature came out NaN once in every run; the extraction now gets selft=0 back, as the schematic has it, which removed the NaN and not the stops. Each trial was then made a short transient of its own from the operating point with CALEN high at its trim, and a trial that stops is run again with a shorter step and then at reltol 1e-4. The search then ran through at tt (2 tries run again, trim 9, 0.78 percent), slow (1 try, trim 46, 1.87 percent) and fast (9 tries, trim -41, 0.30 percent), but signoff reads the logged stop of a try as a failed run and gives no figure.
 4. The trim and CALEN became parameters of the fixture's buffers, set by alterparam and reset before each trial, so that each trial starts on a circuit built again with the run's mismatch draw kept, and the trials kept the sign-off's reltol of 1e-4 in place of the deck's 1e-3; the retries were dropped. The search then ran through at tt (trim 9, 0.78 percent) and fast (trim -41, 0.30 percent) and stopped at slow in its seventh trial (t = 45) at 1.528 us, as the strobe delay's slow inverter switched. With the replica's balance then raised by three eighths of a string unit (cells/calrep.sp), the same deck ran through at fast (trim -38, 1.0077 MHz, 0.77 percent) and stopped at tt in its second and seventh trials (t = 64 and 11, both at 1.519 us) and at slow in its seventh (t = 45, 1.528 us). 26 single trials at the three corners, the codes each search passed and those beside its result, were then run privately with six settings: the sign-off's tolerances (1 stop, at slow t = 45), abstol 1e-11 (4 stops), gmin 1e-10 (1), pivrel 1e-2 (1), the trapezoidal method (2) and, for the stopped trials, KLU and bypass=0 (the same stops at the same instants). rshunt of 1e10 and 1e9 in place of 1e12 (1 and 4 stops), and a faster inverter or the two inputs of the strobe's NAND swapped in calrep (1 stop each) did not help either. A stop is reproducible to the picosecond in its trial and moves with the setting, the sparse solver or KLU alike, and lies at an edge of CALINT or of the strobe delay, while the bias whose npn13G2 is named stays still to five digits.
 
-The row cal_search_f0 therefore stands in signoff/pending with these figures, and the row of 30 mismatch samples runs outside CI (make calmismatch), where a sample whose search stops gives no figure.
+5. The same search over the 30 mismatch samples at tt (`make calmismatch` on e41908a, stopped after 9 samples) stopped in 5 of the first 9, at the same two edges. Three of the trials that had stopped were run privately with reltol 1e-5 and with trtol 1 in place of the default 7, and all ran through; with trtol 1 all 26 single trials ran through, in 1.5 times the time. The deck now sets trtol 1. It moved the decisions next to the balance by a code or two at fast, slow and tt against the runs at the default trtol, as a tighter control of the integration error may.
+
+With trtol 1 the search ran through at the three corners, and the row cal_search_f0 holds: trim 11 and f0 at code 4 0.05 percent off 1.000 MHz at tt, trim 47 and 1.38 percent at slow, trim -39 and 0.42 percent at fast (`signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast`, extracted core, 8.3 minutes each beside one another).
