@@ -128,7 +128,7 @@ The project needs the `signoff` command of this machine. It runs every bench of 
 
 ## Calibration sequencer
 
-galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The calibration's transistors are in galpilot: an 8-bit trim of the dac's reference (cells/dac.sp), an untrimmed copy of Iu from the bias, and the gm-C replica cells/calrep.sp, a chopped pair of 16 npn13G2 a side on one more sink of the dac, integrating onto C_R, with its rppd string, comparator and level shift of CALCMP, all off while CALEN is low. The trim bench holds M(t) to its rows at every corner, and the idd bench gives the supply current with CALEN high (row idd_cal). The cal_mismatch bench searches the trim on the whole circuit as galcal would, eight short transients from the operating point with CALEN high, each after alterparam of the trim and reset; its row cal_search_f0 holds f0 at code 4 within 3 percent of 1.000 MHz after the search at every corner. `make calmismatch` runs the same search over the 30 mismatch samples at tt outside CI, since they take about 180 CPU minutes, and writes doc/records/cal_mismatch.md. galcal and the circuit have not been simulated together yet. The datasheet gives its ports, reset state, cycle counts, LOAD and START, and its area and slack.
+galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The calibration's transistors are in galpilot: an 8-bit trim of the dac's reference (cells/dac.sp), an untrimmed copy of Iu from the bias, and the gm-C replica cells/calrep.sp, a chopped pair of 16 npn13G2 a side on one more sink of the dac, integrating onto C_R, with its rppd string, comparator and level shift of CALCMP, all off while CALEN is low. The trim bench holds M(t) to its rows at every corner, and the idd bench gives the supply current with CALEN high (row idd_cal). The cal_mismatch bench searches the trim on the whole circuit as galcal would, eight short transients from the operating point with CALEN high, each after alterparam of the trim and reset; its row cal_search_f0 holds f0 at code 4 within 3 percent of 1.000 MHz after the search at every corner. `make calmismatch` runs the same search over the 30 mismatch samples at tt outside CI, since they take about 250 CPU minutes, and writes doc/records/cal_mismatch.md. galcal and the circuit have not been simulated together yet. The datasheet gives its ports, reset state, cycle counts, LOAD and START, and its area and slack.
 
 `make logic` runs the logic bench, which compiles the self-checking testbench and the reset test with Icarus (`iverilog -g2012`) and prints failures and unknowns. `make flow` runs the flow bench, which runs the kit's stock OpenROAD flow on galcal in build/flow (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk` on two threads, 96.9 s of wall time and 110.5 s of CPU time in `make flow` on a5e82b2), times the routed design at the slow and fast Liberty corners one at a time with a 5 percent derate, and prints route_violations and the worst setup and hold slack at each corner. Both are command benches of signoff/galpilot.toml, so `make signoff` runs them too, and the planted fault tests/faults/galcal_keep_bit.patch must fail the logic bench there.
 
@@ -153,7 +153,7 @@ The crossings that the specification's ranges allow beyond the three corners are
 
 ## Records
 
-The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, dr, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`. The record of the test-mode errors runs on the extracted core instead, by `make testnoise` (see Test mode). `make calmismatch` runs the trim search of the cal_mismatch bench on the whole circuit over the 30 mismatch samples at tt (the configuration mismatch/cal_mismatch.toml adds that row to the sign-off's rows) and writes the spread of f0 at code 4 before and after the search, sample by sample, to doc/records/cal_mismatch.md. It takes about half an hour on 8 cores and is kept out of CI and `make signoff`; a sample whose search stops gives no figure, and the target then fails.
+The records that are too long for CI run on the Verilog-A CCCDTA model, fitted by the model bench to block runs of the extracted core at code 4. `make sweep` runs the model bench at each corner and then, on the model, f0 and Q at all 16 codes, THD over input amplitude and over frequency, and a long output spectrum with the pilot and two out-of-band tones. It also runs the ac, dr, thd and pilot benches of the extracted core at the check points that the records compare with. It takes a few minutes on three cores, writes its runs to build/sweep, and rewrites the records in doc/records, failed points too. It is kept out of CI and `make signoff`. The record of the test-mode errors runs on the extracted core instead, by `make testnoise` (see Test mode). `make calmismatch` runs the trim search of the cal_mismatch bench on the whole circuit over the 30 mismatch samples at tt (the configuration mismatch/cal_mismatch.toml adds that row to the sign-off's rows) and writes the spread of f0 at code 4 before and after the search, sample by sample, to doc/records/cal_mismatch.md. It took 31 minutes on 8 cores on a33178a and is kept out of CI and `make signoff`; it fails when a sample gives no figure or misses its row, and writes the record all the same.
 
 ## Contents
 

@@ -319,9 +319,9 @@ A bench (benches/cal_mismatch.sp) searches the trim on the whole circuit as galc
 | slow | 47 | 0.797 MHz | 0.9862 MHz | 1.38 % |
 | fast | -39 | 1.166 MHz | 1.0042 MHz | 0.42 % |
 
-*cal_mismatch bench, `signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast` on the circuit of CALCOMMIT, extracted core.*
+*cal_mismatch bench, `signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast` on the circuit of a33178a, extracted core.*
 
-The search over the 30 mismatch samples at tt runs outside CI (`make calmismatch`, doc/records/cal_mismatch.md): CALMISMATCH_SUMMARY
+The search over the 30 mismatch samples at tt runs outside CI (`make calmismatch` on a33178a, doc/records/cal_mismatch.md, extracted core). It narrows f0 at code 4 from a mean of 0.931 MHz with a sigma of 9.94 percent (0.759 to 1.246 MHz) to a mean of 0.995 MHz with a sigma of 1.94 percent (0.948 to 1.029 MHz). 26 samples end within the aim of 3 percent and 29 within the 5 percent of its row; sample 23 ends 5.20 percent low (signoff/pending). The core's own ratio of f0 to its tail currents spreads with a sigma of 1.17 percent over these samples, which no replica sees; the rest is the replica's, most likely the mismatch between its tail sink and the two tail sinks of the core.
 
 ## Calibration sequencer
 
