@@ -55,7 +55,7 @@ INN-+--- 1k ext -->| z1 (C1) <-- damping, loop  cccdta2 z2 (C2)| core
 
 ## Results
 
-Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 8d92285. The circuits and the layout are those of 6d02da1, and the CI runs of 6d02da1 and ba09618 gave the same figures for every row that the runs share except the two test rows, which read the test-mode estimator. The CI run of e126242, which adds the calibration sequencer, gave the same figures for every row of the circuit. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
+Every figure below is from the whole circuit with the core drawn and extracted (capacitance only) and the other blocks as schematics, from the CI run of `signoff run signoff/galpilot.toml` on a clean clone of 8d92285. The CI run of 621976b, whose circuits add the calibration's blocks (all off while CALEN is low) and whose extracted core has selft=0 on its npn13G2, holds every row as well; its figures, and those of the calibration's rows, are in the datasheet's table of rows. The circuits and the layout are those of 6d02da1, and the CI runs of 6d02da1 and ba09618 gave the same figures for every row that the runs share except the two test rows, which read the test-mode estimator. The CI run of e126242, which adds the calibration sequencer, gave the same figures for every row of the circuit. The corners are those of the specification: tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The figures are copied from the table that signoff writes to build/signoff/galpilot/spec/table.md. Note that signoff words every row as met "on the schematic" and writes "schematic" in its values.csv even though the core is extracted. The last line of the run names the blocks that it simulated as schematics, and the core is not among them.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ Your driving stage must take its common mode from VCMI, since the ports sit at a
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core and its extracted netlist, since every row simulates that extraction (with selft=0 put back on its npn13G2, as the schematic has it), and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet. The CI run of e126242 took 1804 s on 8 cores, of which the galpilot configuration took 1699 s (954 s of rows and 744 s of planted faults) and the core's 12 s. Its three runs of the flow took 115 to 119 s each, side by side with the rows. With the calibration's blocks in the circuit, CI is far over its budget of 30 minutes: the CI run of 061e826 took 4679 s and 405 CPU minutes and ended SIGNOFF OPEN, with the galpilot configuration taking 4601 s (3204 s of rows and 1397 s of planted faults), and two 1 ms ramps at the slow corner stopped at signoff's 30-minute time-out (signoff/pending); dr at slow, which timed out in the run of b97c9ec, finished within it.
+The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core and its extracted netlist, since every row simulates that extraction (with selft=0 put back on its npn13G2, as the schematic has it), and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet. The CI run of e126242 took 1804 s on 8 cores, of which the galpilot configuration took 1699 s (954 s of rows and 744 s of planted faults) and the core's 12 s. Its three runs of the flow took 115 to 119 s each, side by side with the rows. With the calibration's blocks in the circuit, CI is over its budget of 30 minutes: the CI run of 621976b on a clean clone took 3243 s on 8 cores and ended SIGNOFF PASS for both configurations, with the galpilot configuration taking 3125 s (2620 s of rows and 504 s of planted faults) and the core's 23 s. Its ngspice runs add up to about 325 CPU minutes, from the times of their run folders: the four 1 ms ramps of the startup bench took 23 minutes each, its nine 10 us ramps about 5 each, the trim search 8 a corner, and dr 9 a corner (signoff/pending, ci-budget). The sparse solver's pivot threshold, lowered to 1e-20 in the sign-off's options, had cut the slow corner's runs by a factor of about four (design failure notes).
 
 ## Calibration sequencer
 

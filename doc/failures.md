@@ -118,4 +118,4 @@ The cal_mismatch deck searches the trim on the whole circuit as galcal does. Its
 With trtol 1 the search ran through at the three corners, and the row cal_search_f0 holds: trim 11 and f0 at code 4 0.05 percent off 1.000 MHz at tt, trim 47 and 1.38 percent at slow, trim -39 and 0.42 percent at fast (`signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast`, extracted core, 8.3 minutes each beside one another).
 
 ## Calibrated f0 over mismatch: one sample 5.2 percent low
-The trim search over the 30 mismatch samples at tt (`make calmismatch` on a33178a, doc/records/cal_mismatch.md, extracted core) narrowed the sigma of f0 at code 4 from 9.94 to 1.94 percent, but sample 23 ended 5.20 percent low, over the row's 5 percent, and four samples beyond the 3 percent aim, all low. The core's own ratio of f0 to its tail currents spreads with a sigma of 1.17 percent, which no replica sees, so about 1.5 percent is the replica's. The likeliest part is the sink-to-sink mismatch of the dac: the replica's tail sink (XMotr, 40u by 2u) and the core's tail sinks (XMo13, 120u by 2u, and XMo23, 30u by 2u) each draw their own threshold mismatch, which a hand estimate from their areas and inversion puts at about 1.3 percent for the replica's sink and 0.8 percent for the core's pair in f0. This is the first attempt at the row; the sinks' area is the next.
+The trim search over the 30 mismatch samples at tt (`make calmismatch` on a33178a, doc/records/cal_mismatch.md, extracted core) narrowed the sigma of f0 at code 4 from 9.94 to 1.94 percent, but sample 23 ended 5.20 percent low, over the row's 5 percent, and four samples beyond the 3 percent aim, all low. The core's own ratio of f0 to its tail currents spreads with a sigma of 1.17 percent, which no replica sees, so about 1.5 percent is the replica's. The likeliest part is the sink-to-sink mismatch of the dac: the replica's tail sink (XMotr, 40u by 2u) and the core's tail sinks (XMo13, 120u by 2u, and XMo23, 30u by 2u) each draw their own threshold mismatch. The kit's mismatch library gives the hv NMOS a threshold sigma of 7 mV over the square root of the gate area in square microns, so by hand, with gm/I of about 17, 18.5 and 12 per volt at their inversion, the replica's sink spreads by 1.33 percent and the core's pair moves f0 by 0.88 percent; with the core's 1.17 percent these add to 1.98 percent, close to the 1.94 measured. This is the first attempt at the row. Doubling the length and width of the three sinks would halve their term, but the diode that they copy and its trim segments are of 2 um units, so a longer sink alone moves every tail current, and the dac would be redrawn in longer units as a whole.
