@@ -98,8 +98,8 @@ testnoise: gds extracted osdi
 
 # trim search over the 30 mismatch samples at tt, written to doc/records/cal_mismatch.md
 # It is kept out of CI and make signoff: the samples took 31 minutes on 8 cores on a33178a,
-# about 250 CPU minutes, ten times the 25 that the CI budget gives them. It fails when a sample misses its row or gives no figure,
-# and writes the record all the same.
+# about 250 CPU minutes, ten times the 25 that the CI budget gives them. It fails when a
+# sample misses its row or gives no figure, and writes the record all the same.
 calmismatch: gds extracted osdi
 	$(PYTHON) -m galpilot.calmismatch --out build/calmismatch --records doc/records
 

@@ -10,12 +10,10 @@ import argparse
 import datetime
 import math
 import os
-import shlex
-import subprocess
 import sys
 
 from galpilot.records import reporter
-from galpilot.sweep import SweepError, printed, provenance, read_text, write
+from galpilot.sweep import SweepError, printed, provenance, read_text, signoff_sim
 
 CONFIG = "mismatch/cal_mismatch.toml"
 BENCH = "cal_mismatch"
@@ -118,24 +116,24 @@ def main(arguments=None):
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     options = parser.parse_args(arguments)
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--samples", str(options.samples),
-               "-j", str(options.jobs), "--out", options.out]
     # the commit is taken before the run, so that the record names the circuit that ran
     commit = provenance()
-    progress(f"start {shlex.join(command)}")
-    done = subprocess.run(command, capture_output=True, text=True, check=False)
-    os.makedirs(options.out, exist_ok=True)
-    with open(os.path.join(options.out, "sim.log"), "w", encoding="utf-8") as stream:
-        stream.write(f"$ {shlex.join(command)}\n{done.stdout}{done.stderr}")
-    if done.returncode not in (0, 1):
-        print(f"calmismatch: signoff sim stopped with exit {done.returncode}", file=sys.stderr)
+    try:
+        signoff_sim(BENCH, CORNER, options.out, config=CONFIG, samples=options.samples,
+                    jobs=options.jobs)
+    except SweepError as error:
+        print(f"calmismatch: {error}", file=sys.stderr)
         return 1
     results, failures = read_samples(options.out, options.samples)
-    shown = shlex.join(command[:-2])
+    shown = (f"signoff sim {CONFIG} {BENCH} --corner {CORNER} --samples {options.samples} "
+             f"-j {options.jobs}")
     text, problems = record(results, failures, options.samples, commit,
                             datetime.date.today().isoformat(), shown)
     os.makedirs(options.records, exist_ok=True)
-    write(os.path.join(options.records, "cal_mismatch.md"), text)
+    path = os.path.join(options.records, "cal_mismatch.md")
+    with open(path, "w", encoding="utf-8") as stream:
+        stream.write(text)
+    progress(f"wrote {path}")
     for problem in problems:
         print(f"calmismatch: {problem}", file=sys.stderr)
     return 1 if problems else 0

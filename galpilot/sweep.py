@@ -295,14 +295,15 @@ def spectrum_lines(amplitudes, resolution, tones, names, reference=1):
 
 # Runs
 
-def signoff_sim(bench, corner, out, at=None, name=None):
+def signoff_sim(bench, corner, out, at=None, name=None, config=CONFIG, samples=0, jobs=1):
     """Run one bench at one corner through signoff and return its run folder.
 
     at adds a parameter setting such as "ctout=10", and name is the run
-    folder that signoff gives it, the corner's name by default.
+    folder that signoff gives it, the corner's name by default. samples runs
+    that many mismatch samples of the rows that have any, on jobs cores.
     """
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", out]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
+               "-j", str(jobs), "--out", out]
     if at is not None:
         command += ["--at", at]
     progress(f"start {shlex.join(command)}")

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from galpilot import calmismatch
+from galpilot import calmismatch, sweep
 from galpilot.calmismatch import read_samples, record, sample_figures, spread, worst
 from galpilot.sweep import SweepError
 
@@ -95,7 +95,7 @@ def test_failed_signoff_run_fails(monkeypatch, tmp_path):
         returncode = 2
         stdout = ""
         stderr = "SIGNOFF ERROR"
-    monkeypatch.setattr(calmismatch.subprocess, "run", lambda *a, **k: Done())
+    monkeypatch.setattr(sweep.subprocess, "run", lambda *a, **k: Done())
     monkeypatch.setattr(calmismatch, "provenance", lambda: "abc1234")
     assert calmismatch.main(["--out", str(tmp_path / "out"), "--records", str(tmp_path / "rec")]) == 1
     assert not os.path.exists(tmp_path / "rec")
