@@ -176,12 +176,12 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - A PMOS copy of the dac's reference as the replica's tail would not see the sinks of the dac: over 30 mismatch samples at tt the dac from Iu to the tails spreads with a sigma of 2.0 percent (a review deck of the extracted core).
      - degrades the calibration over mismatch
      - The replica's tail is one more NMOS sink on the dac's gate line vgd (cells/dac.sp, XMotr), sized with the sinks of IB13 and IB23 and to be drawn in common centroid with them, and off while CALEN is low.
-     - The trim search over the 30 mismatch samples at tt, outside CI (``make calmismatch`` on a33178a, doc/records/cal_mismatch.md, extracted core): the sigma of f0 at code 4 falls from 9.94 to 1.94 percent, 29 of 30 samples end within 5 percent and sample 23 at 5.20 percent (signoff/pending, cal-mismatch). Row cal_search_f0 at the three corners (finding 36). Supply current with CALEN high, row idd_cal: 12.85 uA more at tt (``signoff sim signoff/galpilot.toml idd --corner tt``, extracted core).
+     - The trim search over the 30 mismatch samples at tt, outside CI (``make calmismatch`` on a33178a, doc/records/cal_mismatch.md, extracted core): the sigma of f0 at code 4 falls from 9.94 to 1.94 percent, 29 of 30 samples end within 5 percent and sample 23 at 5.20 percent (signoff/pending, cal-mismatch). Row cal_search_f0 at the three corners (finding 36). Supply current with CALEN high, row idd_cal: 12.84 uA more at tt, 9.87 at slow and 16.95 at fast (CI run of 621976b, extracted core).
    * - 34
      - A quad of single npn13G2 devices as the replica's pair leaves 2.2 percent of chopping residue at 3 sigma, since the kit draws a 10 percent area mismatch per instance.
      - degrades the calibration at 3 sigma
      - 16 Nx=1 instances a side in a 4 by 8 common-centroid order (cells/calrep.sp), 0.28 percent of residue at 3 sigma by the same hand calculation, and the integration chopped + - - + (finding 32).
-     - The trim search over the 30 mismatch samples at tt, outside CI (``make calmismatch``): 29 of 30 samples within 5 percent, the worst 5.20 percent, and a sigma of 1.94 percent after the search, against the core's own 1.17 percent. It has no row of the sign-off (signoff/pending, cal-mismatch).
+     - The trim search over the 30 mismatch samples at tt, outside CI (``make calmismatch`` on a33178a, extracted core): 29 of 30 samples within 5 percent, the worst 5.20 percent, and a sigma of 1.94 percent after the search, against the core's own 1.17 percent. It has no row of the sign-off (signoff/pending, cal-mismatch).
    * - 35
      - The trim must reach a part 25 percent low by mismatch at the slow corner, which needs M = 1.71, and a part that high, with steps fine enough for the 3 percent aim.
      - blocks the calibration at the corners
@@ -191,4 +191,4 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - The kit draws each device's mismatch in the order in which the netlist expands, so a deck of the replica, bias and dac alone draws other values than the whole circuit for the same seed, and a trim found there belongs to another part.
      - invalidates a mismatch figure of the calibration
      - The search runs on the whole circuit (benches/cal_mismatch.sp), with the trim and CALEN set by alterparam and reset, across which a run keeps its mismatch draw.
-     - Row cal_search_f0 at the three corners: f0 at code 4 0.05, 1.38 and 0.42 percent off 1.000 MHz after the search at tt, slow and fast (trims 11, 47 and -39; ``signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast``, extracted core). The 30 mismatch samples run outside CI (``make calmismatch``).
+     - Row cal_search_f0 at the three corners: f0 at code 4 0.05, 1.38 and 0.42 percent off 1.000 MHz after the search at tt, slow and fast (trims 11, 47 and -39; ``signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast`` on a33178a, and the CI run of 621976b, extracted core). The 30 mismatch samples run outside CI (``make calmismatch``).

@@ -315,7 +315,7 @@ The trim (cells/dac.sp) scales the reference of every leg of the dac, and so eve
 
 *M(t) at the three corners, from the same runs (`make plots`).*
 
-The replica's tail is one more sink of the dac, beside those of IB13 and IB23, so the calibration also trims out the spread of the dac's sinks. The bias gives the replica an untrimmed copy of Iu for its rppd string. The replica (cells/calrep.sp) is a pair of 16 npn13G2 a side in common centroid, chopped at its bases and collectors, whose output mirror integrates V_in, a tap of the string, onto C_R, two units of the core's capacitor, for 32 clock periods. A comparator, auto-zeroed during the reset and the integration, then compares C_R with V_ref, a second tap of the same string, and its decision comes out at CALCMP on VDDD. C_R integrates about 350 mV in a window near the balance (private whole-circuit transients of the trim search at tt, extracted core, with the integrator of 377f6b8). The balance sits at V_ref/V_in = 85.5, a ratio of string units. At 84.75 the search at tt ended on trim 9, with f0 at code 4 0.78 percent under 1.000 MHz, so the balance lay between the f0 of trims 9 and 10 (0.992 and 1.001 MHz); three eighths of a unit more, 0.89 percent, put it between 1.001 and 1.010 MHz, which holds the aim of half a trim step (0.43 percent) above 1.000 MHz.
+The replica's tail is one more sink of the dac, beside those of IB13 and IB23, so the calibration also trims out the spread of the dac's sinks. The bias gives the replica an untrimmed copy of Iu for its rppd string. The replica (cells/calrep.sp) is a pair of 16 npn13G2 a side in common centroid, chopped at its bases and collectors, whose output mirror integrates V_in, a tap of the string, onto C_R, two units of the core's capacitor, for 32 clock periods. A comparator, auto-zeroed during the reset and the integration, then compares C_R with V_ref, a second tap of the same string, and its decision comes out at CALCMP on VDDD. C_R integrates about 350 mV in a window near the balance (private whole-circuit transients of the trim search at tt, extracted core, with the integrator of 377f6b8). The balance sits at V_ref/V_in = 85.5, a ratio of string units. At 84.75 the search at tt ended on trim 9, with f0 at code 4 0.78 percent under 1.000 MHz (cal_mismatch bench through `signoff sim` at tt, on the circuit of 1be74ef with the bench's reset before each trial, extracted core), so the balance lay between the f0 of trims 9 and 10 (0.992 and 1.001 MHz); three eighths of a unit more, 0.89 percent, put it between 1.001 and 1.010 MHz, which holds the aim of half a trim step (0.43 percent) above 1.000 MHz.
 
 With CALEN high the supply current at code 4 rises by 12.84 uA at tt, 9.87 uA at slow and 16.95 uA at fast (row idd_cal, at most 25 uA more; idd bench of the sign-off run, extracted core).
 
