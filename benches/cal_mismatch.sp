@@ -61,11 +61,14 @@ rusage time
 
 * successive approximation on u = t + 128, from the top bit down
 * Each trial is one short transient from the operating point with CALEN high at the trial's
-* trim, the state that galcal's reset leaves: CALRST from 40 ns for 4 clocks, CALINT for 32,
-* and the decision, read 2 ns before the next rise of CALRST, where galcal's flip-flops have
-* taken CALCMP. A high CALCMP (gm/C above the balance) clears the trial bit. The first trial,
-* u = 128, is t = 0. The transients keep the sign-off's reltol of 1e-4: at 1e-3 more of them
-* stopped with "timestep too small" where CALINT falls or the latch fires.
+* trim, as galcal's first trial starts after its settling: CALRST from 40 ns for 4 clocks,
+* CALINT for 32, and the decision, read 2 ns before the next rise of CALRST, where galcal's
+* flip-flops have taken CALCMP. galcal's later trials follow back to back, and the first
+* reset from the operating point leaves C_R a few mV below their start, so galcal ends
+* several trim steps above this search. A high CALCMP (gm/C above the balance) clears the
+* trial bit. The first trial, u = 128, is t = 0. The transients keep the sign-off's reltol
+* of 1e-4: at 1e-3 more of them stopped with "timestep too small" where CALINT falls or the
+* latch fires.
 set u = 0
 set trialv = 128
 set decisions = 0

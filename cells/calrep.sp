@@ -41,10 +41,11 @@ XCbp vbp vdd cap_cmim w=10u l=10u                     ; 0.15 pF, up within 1 us 
 * 42 units, a half and a quarter between vo and vref, so V_ref/V_in = 85.5 is a
 * ratio of units. The knob is the count of units above vref: the fractions on either
 * side of it can move across, and a unit is 2.3 percent of the balance, an eighth 0.3.
-* At 84.75 the search at tt ended on trim 9, 0.78 percent under 1.000 MHz, so the
-* balance lay between the f0 of trims 9 and 10, 0.992 and 1.001 MHz. Three eighths more,
-* 0.89 percent, put it between 1.001 and 1.010 MHz, which holds the aim of half a step
-* (0.43 percent) above 1.000 MHz.
+* At 84.75 the search of the cal_mismatch bench at tt ended on trim 9, 0.78 percent
+* under 1.000 MHz, so the balance lay between the f0 of trims 9 and 10, 0.992 and
+* 1.001 MHz. Three eighths more, 0.89 percent, put it between 1.001 and 1.010 MHz, which
+* held the aim of half a step (0.43 percent) above 1.000 MHz on that bench. With galcal
+* the search ends above the aim at every corner.
 XRr01 vo r01 vss rppd w=1u l=14.5u b=0
 XRr02 r01 r02 vss rppd w=1u l=14.5u b=0
 XRr03 r02 r03 vss rppd w=1u l=14.5u b=0

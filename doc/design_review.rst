@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench, findings 27 and 28 from a review of the test mode on a tester's own load and digitizer, findings 29 to 32 from the review of the calibration plan, on its logic, and findings 33 to 36 from the review of the calibration's analog blocks. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. Those of findings 29 to 32 are from the logic bench, ``make logic`` on a5e82b2, which simulates the RTL of galcal in Icarus against a model of the replica and the trim. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
+The plan of galpilot was reviewed before design by reading and hand calculation, with no simulation. This table keeps every fault that the reviews showed, with its failing case, its severity, the fix in the design and the row or run that now covers it. Findings 1 to 9 came from the first review of the plan, and findings 10 to 13 from a second one. Findings 14 to 22 came from a review of the first circuit, of its sign-off and of the plan for the drawn core and the model. Findings 23 and 24 came up while the model was fitted. Findings 25 and 26 came from a review of the test mode on the record that a tester takes, with noise drawn from the .noise density of the testmode bench, findings 27 and 28 from a review of the test mode on a tester's own load and digitizer, findings 29 to 32 from the review of the calibration plan, on its logic, findings 33 to 36 from the review of the calibration's analog blocks, and finding 37 from galcal driving the whole circuit. Figures in the failing cases are from the hand calculations of the reviews or from the runs that they name. Covering figures of findings 2 to 13 are from schematic runs of the first circuit. Those of findings 1 and 6 and of findings 14 to 21 are from runs with the core drawn and extracted. Those of findings 29 to 32 are from the logic bench, ``make logic`` on a5e82b2, which simulates the RTL of galcal in Icarus against a model of the replica and the trim. A figure beside a row name is from the signoff run, and the other runs are named beside their figures. A run named "signoff" is ``signoff run signoff/galpilot.toml`` on the commit that holds this file. A run named "review bench" is ``signoff sim signoff/galpilot.toml review --corner C`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The plan of galpilot was reviewed before design by reading and hand calculation,
      - invalidates a mismatch figure of the calibration
      - The search runs on the whole circuit (benches/cal_mismatch.sp), with the trim and CALEN set by alterparam and reset, across which a run keeps its mismatch draw.
      - Row cal_search_f0 at the three corners: f0 at code 4 0.05, 1.38 and 0.42 percent off 1.000 MHz after the search at tt, slow and fast (trims 11, 47 and -39; ``signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast`` on a33178a, and the CI run of 621976b, extracted core). The 30 mismatch samples run outside CI (``make calmismatch``).
+   * - 37
+     - The replica's balance was set on a bench whose trials each start from the operating point, with C_R a few mV low. galcal's back-to-back search ends several steps higher.
+     - degrades the calibration
+     - Open.
+     - No bench runs galcal with the circuit.

@@ -75,10 +75,12 @@ def read_samples(out, count):
 def record(results, failures, count, commit, date, command):
     """Return the record's text and the list of what fails the row."""
     lines = ["# Trim search over mismatch", "",
-             f"The trim search of the cal_mismatch bench (successive approximation of galcal, eight "
-             f"short transients of the whole circuit), run on {count} mismatch samples at {CORNER} with "
-             f"the extracted core and the other blocks as schematics, by `make calmismatch` "
-             f"(galpilot.calmismatch) on commit {commit}, on {date}: `{command}`. f0 is the centre of "
+             f"The trim search of the cal_mismatch bench, run on {count} mismatch samples at {CORNER} "
+             f"with the extracted core and the other blocks as schematics, by `make calmismatch` "
+             f"(galpilot.calmismatch) on commit {commit}, on {date}: `{command}`. It is the bench's "
+             f"search, a successive approximation of eight short transients of the whole circuit with "
+             f"each trial from the operating point. galcal, whose trials follow back to back, ends "
+             f"several trim steps higher at every corner. f0 is the centre of "
              f"the -3 dB band at code 4 from the AC of the whole circuit, before the search (trim 0) "
              f"and at the trim found. The row asks every sample within {LIMIT_PCT:g} % of "
              f"{TARGET_MHZ:.3f} MHz, and the aim is {AIM_PCT:g} %.", ""]

@@ -128,7 +128,7 @@ The project needs the `signoff` command of this machine. It runs every bench of 
 
 ## Calibration sequencer
 
-galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The calibration's transistors are in galpilot: an 8-bit trim of the dac's reference (cells/dac.sp), an untrimmed copy of Iu from the bias, and the gm-C replica cells/calrep.sp, a chopped pair of 16 npn13G2 a side on one more sink of the dac, integrating onto C_R, with its rppd string, comparator and level shift of CALCMP, all off while CALEN is low. The trim bench holds M(t) to its rows at every corner, and the idd bench gives the supply current with CALEN high (row idd_cal). The cal_mismatch bench searches the trim on the whole circuit as galcal would, eight short transients from the operating point with CALEN high, each after alterparam of the trim and reset; its row cal_search_f0 holds f0 at code 4 within 3 percent of 1.000 MHz after the search at every corner. `make calmismatch` runs the same search over the 30 mismatch samples at tt outside CI, since they take about 250 CPU minutes, and writes doc/records/cal_mismatch.md. galcal and the circuit have not been simulated together yet. The datasheet gives its ports, reset state, cycle counts, LOAD and START, and its area and slack.
+galcal (rtl/galcal.sv) is the sequencer of the f0 calibration against the chip's reference clock, a successive approximation on an 8-bit trim that takes 451 clocks, 18.04 us at 25 MHz. The calibration's transistors are in galpilot: an 8-bit trim of the dac's reference (cells/dac.sp), an untrimmed copy of Iu from the bias, and the gm-C replica cells/calrep.sp, a chopped pair of 16 npn13G2 a side on one more sink of the dac, integrating onto C_R, with its rppd string, comparator and level shift of CALCMP, all off while CALEN is low. The trim bench holds M(t) to its rows at every corner, and the idd bench gives the supply current with CALEN high (row idd_cal). The cal_mismatch bench searches the trim on the whole circuit decision by decision, each trial from the operating point with CALEN high, in eight short transients that each follow alterparam of the trim and reset. Its row cal_search_f0 holds f0 at code 4 within 3 percent of 1.000 MHz after the search at every corner. The first reset from the operating point leaves C_R a few mV below the start level of galcal's later trials, which follow back to back, so galcal driving the whole circuit ends several trim steps above this bench's trim, and above the aim of half a step, at every corner (see the datasheet's Known limits). `make calmismatch` runs the same search over the 30 mismatch samples at tt outside CI, since they take about 250 CPU minutes, and writes doc/records/cal_mismatch.md. The datasheet gives galcal's ports, reset state, cycle counts, LOAD and START, and its area and slack.
 
 `make logic` runs the logic bench, which compiles the self-checking testbench and the reset test with Icarus (`iverilog -g2012`) and prints failures and unknowns. `make flow` runs the flow bench, which runs the kit's stock OpenROAD flow on galcal in build/flow (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk` on two threads, 96.9 s of wall time and 110.5 s of CPU time in `make flow` on a5e82b2), times the routed design at the slow and fast Liberty corners one at a time with a 5 percent derate, and prints route_violations and the worst setup and hold slack at each corner. Both are command benches of signoff/galpilot.toml, so `make signoff` runs them too, and the planted fault tests/faults/galcal_keep_bit.patch must fail the logic bench there.
 

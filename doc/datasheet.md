@@ -315,11 +315,11 @@ The trim (cells/dac.sp) scales the reference of every leg of the dac, and so eve
 
 *M(t) at the three corners, from the same runs (`make plots`).*
 
-The replica's tail is one more sink of the dac, beside those of IB13 and IB23, so the calibration also trims out the spread of the dac's sinks. The bias gives the replica an untrimmed copy of Iu for its rppd string. The replica (cells/calrep.sp) is a pair of 16 npn13G2 a side in common centroid, chopped at its bases and collectors, whose output mirror integrates V_in, a tap of the string, onto C_R, two units of the core's capacitor, for 32 clock periods. A comparator, auto-zeroed during the reset and the integration, then compares C_R with V_ref, a second tap of the same string, and its decision comes out at CALCMP on VDDD. C_R integrates about 350 mV in a window near the balance (private whole-circuit transients of the trim search at tt, extracted core, with the integrator of 377f6b8). The balance sits at V_ref/V_in = 85.5, a ratio of string units. At 84.75 the search at tt ended on trim 9, with f0 at code 4 0.78 percent under 1.000 MHz (cal_mismatch bench through `signoff sim` at tt, on the circuit of 1be74ef with the bench's reset before each trial, extracted core), so the balance lay between the f0 of trims 9 and 10 (0.992 and 1.001 MHz); three eighths of a unit more, 0.89 percent, put it between 1.001 and 1.010 MHz, which holds the aim of half a trim step (0.43 percent) above 1.000 MHz.
+The replica's tail is one more sink of the dac, beside those of IB13 and IB23, so the calibration also trims out the spread of the dac's sinks. The bias gives the replica an untrimmed copy of Iu for its rppd string. The replica (cells/calrep.sp) is a pair of 16 npn13G2 a side in common centroid, chopped at its bases and collectors, whose output mirror integrates V_in, a tap of the string, onto C_R, two units of the core's capacitor, for 32 clock periods. A comparator, auto-zeroed during the reset and the integration, then compares C_R with V_ref, a second tap of the same string, and its decision comes out at CALCMP on VDDD. C_R integrates about 350 mV in a window near the balance (private whole-circuit transients of the trim search at tt, extracted core, with the integrator of 377f6b8). The balance sits at V_ref/V_in = 85.5, a ratio of string units. At 84.75 the search at tt ended on trim 9, with f0 at code 4 0.78 percent under 1.000 MHz (cal_mismatch bench through `signoff sim` at tt, on the circuit of 1be74ef with the bench's reset before each trial, extracted core), so the balance lay between the f0 of trims 9 and 10 (0.992 and 1.001 MHz); three eighths of a unit more, 0.89 percent, put it between 1.001 and 1.010 MHz, which held the aim of half a trim step (0.43 percent) above 1.000 MHz on that bench. With galcal the search ends above the aim at every corner.
 
 With CALEN high the supply current at code 4 rises by 12.84 uA at tt, 9.87 uA at slow and 16.95 uA at fast (row idd_cal, at most 25 uA more; idd bench of the sign-off run, extracted core).
 
-A bench (benches/cal_mismatch.sp) searches the trim on the whole circuit as galcal would, decision by decision: eight short transients from the operating point with CALEN high, each after alterparam of the trim and reset, and then the AC at the trim found (row cal_search_f0, at most 3 percent).
+A bench (benches/cal_mismatch.sp) searches the trim on the whole circuit decision by decision, each trial from the operating point with CALEN high. Each of its eight short transients follows alterparam of the trim and reset, and the AC at the trim found gives f0 at code 4 (row cal_search_f0, at most 3 percent). The first reset from the operating point leaves C_R a few mV below the start level of galcal's later trials, which follow back to back, so galcal driving the circuit ends several trim steps above this bench's trim at every corner.
 
 | Corner | Trim found | f0 at code 4 untrimmed | f0 at code 4 at the trim found | Off 1.000 MHz |
 |---|---|---|---|---|
@@ -327,13 +327,13 @@ A bench (benches/cal_mismatch.sp) searches the trim on the whole circuit as galc
 | slow | 47 | 0.797 MHz | 0.9862 MHz | 1.38 % |
 | fast | -39 | 1.166 MHz | 1.0042 MHz | 0.42 % |
 
-*cal_mismatch bench, `signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast` on the circuit of a33178a, extracted core.*
+*cal_mismatch bench, whose search starts each trial from the operating point and ends below galcal's, `signoff sim signoff/galpilot.toml cal_mismatch --corner tt,slow,fast` on the circuit of a33178a, extracted core.*
 
-The search over the 30 mismatch samples at tt runs outside CI (`make calmismatch` on a33178a, doc/records/cal_mismatch.md, extracted core). It narrows f0 at code 4 from a mean of 0.931 MHz with a sigma of 9.94 percent (0.759 to 1.246 MHz) to a mean of 0.995 MHz with a sigma of 1.94 percent (0.948 to 1.029 MHz). 26 samples end within the aim of 3 percent and 29 within the 5 percent of its row; sample 23 ends 5.20 percent low (signoff/pending). The core's own ratio of f0 to its tail currents spreads with a sigma of 1.17 percent over these samples, which no replica sees; the rest is the replica's, most likely the mismatch between its tail sink and the two tail sinks of the core.
+The bench's search over the 30 mismatch samples at tt, each trial from the operating point, runs outside CI (`make calmismatch` on a33178a, doc/records/cal_mismatch.md, extracted core). It narrows f0 at code 4 from a mean of 0.931 MHz with a sigma of 9.94 percent (0.759 to 1.246 MHz) to a mean of 0.995 MHz with a sigma of 1.94 percent (0.948 to 1.029 MHz). 26 samples end within the aim of 3 percent and 29 within the 5 percent of its row; sample 23 ends 5.20 percent low (signoff/pending). The core's own ratio of f0 to its tail currents spreads with a sigma of 1.17 percent over these samples, which no replica sees; the rest is the replica's, most likely the mismatch between its tail sink and the two tail sinks of the core.
 
 ## Calibration sequencer
 
-galcal (rtl/galcal.sv) is the logic of the f0 calibration against the chip's reference clock. It runs a successive approximation on an 8-bit trim of the dac's reference and reads a comparator that tells it whether a replica transconductor, integrating onto a replica capacitor for 32 clock periods, has passed its balance. The trim, the replica and the level shifters of their lines are in galpilot (see Calibration blocks). You place galcal beside galpilot, or synthesise it with your own logic, and connect its trim, calen, calrst, calint, calchp and code outputs to TRIM0 to TRIM7, CALEN, CALRST, CALINT, CALCHP and CODE0 to CODE3, and CALCMP to its cmp input. galcal and the circuit have not yet been simulated together; the Calibration blocks section gives a search of the trim that a bench runs on the whole circuit as galcal would.
+galcal (rtl/galcal.sv) is the logic of the f0 calibration against the chip's reference clock. It runs a successive approximation on an 8-bit trim of the dac's reference and reads a comparator that tells it whether a replica transconductor, integrating onto a replica capacitor for 32 clock periods, has passed its balance. The trim, the replica and the level shifters of their lines are in galpilot (see Calibration blocks). You place galcal beside galpilot, or synthesise it with your own logic, and connect its trim, calen, calrst, calint, calchp and code outputs to TRIM0 to TRIM7, CALEN, CALRST, CALINT, CALCHP and CODE0 to CODE3, and CALCMP to its cmp input. galcal driving the whole circuit ends the search several trim steps above the aim of half a step at every corner (see Known limits).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -406,6 +406,7 @@ The sign-off run gave the same figures. The worst setup path is the combinationa
 - Drawing the full 0.1 uA from VCMI raises the gain at f0 by 0.60 dB at slow, above the 0.5 dB allowed for the pin limit in the design review (review bench, extracted core).
 - A 1 ms supply ramp at code 15 gives no figure at two hot crossings (fast devices at 85 C with VDD 3.6 V, and ss transistors with bcs passives at 85 C and 3.0 V). Both runs stop with "timestep too small" on an npn13G2 of the vbp line as the code level shifters flip. The same ramps pass at tt, slow and fast and at the other eight crossings.
 - The sign-off tool writes every row of the whole circuit as met "on the schematic", although the core is simulated from its extracted layout. The sources in this datasheet are set per row instead.
-- The calibration's trim search over the 30 mismatch samples at tt runs outside CI, by `make calmismatch`, and has no row of the sign-off (see Calibration blocks). galcal and the circuit have not been simulated together.
+- The calibration's trim search over the 30 mismatch samples at tt runs outside CI, by `make calmismatch`, and has no row of the sign-off (see Calibration blocks).
+- galcal driving the whole circuit ends the trim search several steps above the aim of half a step at every corner, because the replica's balance was set on a bench whose trials each start from the operating point.
 - The trim's largest step reached 2 percent and the trim reversed in 3 of 6 mismatch seeds of the trim bench (a private mismatch run of the bias and dac schematics while the trim was designed), where the segments' mismatch outweighs a sixteenth of a finger.
 - CI takes 54 minutes on 8 cores (CI run of 621976b), over its budget of 30: the four 1 ms supply ramps of the start-up row take 23 minutes each. With the trim and the replica in, the slow corner's runs had slowed several times, until the sparse solver's pivot threshold was lowered (design failure notes); every row now finishes within the sign-off's time-out.

@@ -106,7 +106,7 @@ The low-voltage latch that takes the decision down to VDDD was first left to hol
 With the trim's segments and calrep in the circuit, whole-circuit transients at the slow corner spent most of their time factoring the matrix: a 2 us transient of the dr deck at slow took 120 s, 31.7 s of it in the transient's factorisations, against 29 s and 1.5 s at tt (private runs of the dr deck's circuit, extracted core, 5611 equations), and the 1 ms ramps at slow ran past signoff's 30-minute time-out in CI. The per-iteration factor time was 13.7 ms at slow and 0.75 ms at tt on the same matrix, so the ordering, not the size, had grown: at -20 C many entries lie below the sparse solver's default pivot threshold of 1e-13, so it chose pivots off the diagonal and filled the matrix in. With pivtol=1e-20 in the sign-off's [spice] options the same run took 32 s and 1.7 s of factoring, and both 1 ms ramps at slow ran through in 23 minutes each, beside three other runs (`signoff sim signoff/galpilot.toml startup --corner slow`). Leaving out the trim's series stacks (4.7 ms an iteration) or calrep (5 ms) had helped less.
 
 ## Trim search's transient stopped by the simulator
-The cal_mismatch deck searches the trim on the whole circuit as galcal does. Its transients stop with "timestep too small", an npn13G2 of the bias or of the replica failing its convergence test, in some trials, mostly within 40 ns after CALINT falls, where the comparator's strobe delay runs and the latch fires. The same trial passes or stops with small changes of the tolerances, so the stop is the simulator's, and the circuit's waveforms up to it are smooth. Five attempts were made, each run through signoff sim at tt, slow and fast on the schematic with the extracted core:
+The cal_mismatch deck searches the trim on the whole circuit in galcal's bit cycle, each trial from the operating point. Its transients stop with "timestep too small", an npn13G2 of the bias or of the replica failing its convergence test, in some trials, mostly within 40 ns after CALINT falls, where the comparator's strobe delay runs and the latch fires. The same trial passes or stops with small changes of the tolerances, so the stop is the simulator's, and the circuit's waveforms up to it are smooth. Five attempts were made, each run through signoff sim at tt, slow and fast on the schematic with the extracted core:
 
 1. The two circuit faults above (the overlapping integrate and dump switches and the trim's gate switching) were mended, and the search was run as one transient that pauses before each CALRST. At tt it ran through once with the sign-off's tolerances and a 1 pA rshunt, which the operating point with CALEN high needs (trim 12, f0 at code 4 at 1.003 MHz, 0.35 percent off), and stopped in the first decision after a later change to the comparator's phase logic.
 2. Tolerances were varied in about 30 private runs of that transient at tt: reltol 1e-4, 3e-4 and 1e-3, the largest step 5, 10, 20 and 50 ns, gmin, abstol, vntol, chgtol, itl4, maxord 2, the trapezoidal method (which ran through but let the latch decide against a 16 mV input) and KLU (which stopped at the first point). Each setting that ran through at one corner or state stopped at another: with reltol 1e-3 and abstol 1e-10 the search ran through at tt (0.49 percent) and stopped at slow and fast.

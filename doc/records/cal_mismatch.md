@@ -1,6 +1,6 @@
 # Trim search over mismatch
 
-The trim search of the cal_mismatch bench (successive approximation of galcal, eight short transients of the whole circuit), run on 30 mismatch samples at tt with the extracted core and the other blocks as schematics, by `make calmismatch` (galpilot.calmismatch) on commit a33178a, on 2026-12-26: `signoff sim mismatch/cal_mismatch.toml cal_mismatch --corner tt --samples 30 -j 8`. f0 is the centre of the -3 dB band at code 4 from the AC of the whole circuit, before the search (trim 0) and at the trim found. The row asks every sample within 5 % of 1.000 MHz, and the aim is 3 %.
+The trim search of the cal_mismatch bench, run on 30 mismatch samples at tt with the extracted core and the other blocks as schematics, by `make calmismatch` (galpilot.calmismatch) on commit a33178a, on 2026-12-26: `signoff sim mismatch/cal_mismatch.toml cal_mismatch --corner tt --samples 30 -j 8`. It is the bench's search, a successive approximation of eight short transients of the whole circuit with each trial from the operating point. galcal, whose trials follow back to back, ends several trim steps higher at every corner. f0 is the centre of the -3 dB band at code 4 from the AC of the whole circuit, before the search (trim 0) and at the trim found. The row asks every sample within 5 % of 1.000 MHz, and the aim is 3 %.
 
 | f0 at code 4 | mean, MHz | sigma, % of mean | least, MHz | largest, MHz |
 |---|---|---|---|---|
