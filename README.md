@@ -124,7 +124,7 @@ Your driving stage must take its common mode from VCMI, since the ports sit at a
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core and its extracted netlist, since every row simulates that extraction (with selft=0 put back on its npn13G2, as the schematic has it), and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet. The CI run of e126242 took 1804 s on 8 cores, of which the galpilot configuration took 1699 s (954 s of rows and 744 s of planted faults) and the core's 12 s. Its three runs of the flow took 115 to 119 s each, side by side with the rows. With the calibration's blocks in the circuit, CI is over its budget of 30 minutes: the CI run of 621976b on a clean clone took 3243 s on 8 cores and ended SIGNOFF PASS for both configurations, with the galpilot configuration taking 3125 s (2620 s of rows and 504 s of planted faults) and the core's 23 s. Its ngspice runs add up to about 325 CPU minutes, from the times of their run folders: the four 1 ms ramps of the startup bench took 23 minutes each, its nine 10 us ramps about 5 each, the trim search 8 a corner, and dr 9 a corner (signoff/pending, ci-budget). The sparse solver's pivot threshold, lowered to 1e-20 in the sign-off's options, had cut the slow corner's runs by a factor of about four (design failure notes). In the CI run of d0bc2ea every run took about 1.4 times as long, its galpilot configuration 4376 s, and four 1 ms ramps of the startup bench ran past the sign-off's default time-out of 30 minutes, so the startup bench now sets a time-out of 60 minutes a run.
+The project needs the `signoff` command of this machine. It runs every bench of signoff/galpilot.toml at each corner, holds each figure to the locked limits in signoff/galpilot.limits.toml, and plants the faults listed there. It also runs the DRC, LVS, extraction, rows and layout fault of signoff/core.toml. `make signoff` first builds the GDS of the core and its extracted netlist, since every row simulates that extraction (with selft=0 put back on its npn13G2, as the schematic has it), and compiles the Verilog-A model with OpenVAF (`make osdi`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists the parts not built yet. The CI run of e126242 took 1804 s on 8 cores, of which the galpilot configuration took 1699 s (954 s of rows and 744 s of planted faults) and the core's 12 s. Its three runs of the flow took 115 to 119 s each, side by side with the rows. With the calibration's blocks in the circuit, CI is over its budget of 30 minutes: the CI run of 621976b on a clean clone took 3243 s on 8 cores and ended SIGNOFF PASS for both configurations, with the galpilot configuration taking 3125 s (2620 s of rows and 504 s of planted faults) and the core's 23 s. Its ngspice runs add up to about 325 CPU minutes, from the times of their run folders: the four 1 ms ramps of the startup bench took 23 minutes each, its nine 10 us ramps about 5 each, the trim search 8 a corner, and dr 9 a corner (signoff/pending, ci-budget). The sparse solver's pivot threshold, lowered to 1e-20 in the sign-off's options, had cut the slow corner's runs by a factor of about four (design failure notes). The CI run of 2964d74 on a clean clone took 4871 s on 8 cores and ended SIGNOFF PASS for both configurations, with the galpilot configuration taking 4734 s (4032 s of rows and 701 s of planted faults). Its four 1 ms ramps took 37 to 40 minutes each, past the sign-off's default time-out of 30 minutes, so the startup bench sets a time-out of 60 minutes a run.
 
 ## Calibration sequencer
 

@@ -409,4 +409,4 @@ The sign-off run gave the same figures. The worst setup path is the combinationa
 - The calibration's trim search over the 30 mismatch samples at tt runs outside CI, by `make calmismatch`, and has no row of the sign-off (see Calibration blocks).
 - galcal driving the whole circuit ends the trim search several steps above the aim of half a step at every corner, because the replica's balance was set on a bench whose trials each start from the operating point.
 - The trim's largest step reached 2 percent and the trim reversed in 3 of 6 mismatch seeds of the trim bench (a private mismatch run of the bias and dac schematics while the trim was designed), where the segments' mismatch outweighs a sixteenth of a finger.
-- CI takes 54 minutes on 8 cores (CI run of 621976b), over its budget of 30: the four 1 ms supply ramps of the start-up row take 23 minutes each. With the trim and the replica in, the slow corner's runs had slowed several times, until the sparse solver's pivot threshold was lowered (design failure notes). In the CI run of d0bc2ea every run took about 1.4 times as long and four 1 ms ramps ran past the sign-off's default time-out of 30 minutes, so the start-up bench's runs may take 60 minutes.
+- CI took 81 minutes on 8 cores in the CI run of 2964d74 and 54 in that of 621976b, over its budget of 30. The four 1 ms supply ramps of the start-up row took 37 to 40 minutes each in the first and 23 in the second, so the start-up bench's runs may take 60 minutes, past the sign-off's default time-out of 30. With the trim and the replica in, the slow corner's runs had slowed several times, until the sparse solver's pivot threshold was lowered (design failure notes).
